@@ -12,14 +12,14 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 2800000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated test unit signoff pattern clean
+.PHONY: all setup generated layout test unit signoff pattern clean
 
-all: setup generated ctrl-spice ctrl-cosim
+all: setup generated ctrl-spice ctrl-cosim layout
 
 # system packages on a fresh machine; the EDA tools come with the machine
 setup:
 	@command -v $(TCLSH) > /dev/null || { apt-get update -qq && apt-get install -y -qq tcl > /dev/null; }
-	@for tool in signoff ngspice iverilog vvp yosys; do \
+	@for tool in signoff ngspice iverilog vvp yosys magic; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -30,6 +30,17 @@ generated:
 	$(TCLSH) tcl/gen_core.tcl > spice/holsram16_core.sp
 	$(TCLSH) tcl/gen_stimulus.tcl
 	$(TCLSH) tcl/gen_initial.tcl
+
+# drawn column from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/holsram16_column.gds
+
+build/layout/holsram16_column.gds: layout/holsram16_column.tcl layout/holsram16_periph.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/holsram16_column.tcl \
+	  < /dev/null > build/layout/holsram16_column.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/holsram16_column.log; exit 1; }
 
 unit: all
 	$(TCLSH) tests/run.tcl

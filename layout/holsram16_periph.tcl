@@ -1,0 +1,470 @@
+# ============================================================================
+# holsram16_periph.tcl: precharge, write driver and sense amplifier layout
+# ============================================================================
+# Sourced by the column's assembly in Magic with the kit's magicrc. Each
+# block proc takes the column's width and its BL and BLB x centres (um),
+# draws the cell of the block's name with its lower left corner at 0 0,
+# loads the caller's cell back and returns the block's cell name.
+# Devices come from the kit's generators without guard rings; the wells,
+# taps and rails are painted here across the whole width.
+
+# paint one box
+proc periphery_paint {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# horizontal and vertical wires: centre line and half width
+proc periphery_across {layer x1 x2 y half} {
+    periphery_paint $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
+        [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+proc periphery_along {layer x y1 y2 half} {
+    periphery_paint $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
+        [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# one generator device, its diffusion centred on cx cy
+# The generator centres the gate's poly on the device's origin and places
+# the instance by its bounding box: without one of the gate contacts the
+# diffusion sits 0.155 um (nfet) or 0.18 um (pfet) off the origin.
+proc periphery_device {kind name w l cx cy args} {
+    set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
+    set options [dict create topc 1 botc 1 {*}$args]
+    set y [expr {$cy + $shift * ([dict get $options topc] - [dict get $options botc])}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name \
+        w $w l $l nf 1 guard 0 {*}$args
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cell child 0 0 parent $cx $y
+    identify $name
+}
+
+# metal1 to metal2
+proc periphery_via1 {x y} {
+    periphery_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] \
+        [expr {$x + 0.16}] [expr {$y + 0.13}]
+    periphery_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] \
+        [expr {$x + 0.16}] [expr {$y + 0.13}]
+    periphery_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] \
+        [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal2 to metal3
+proc periphery_via2 {x y} {
+    periphery_paint metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] \
+        [expr {$x + 0.14}] [expr {$y + 0.185}]
+    periphery_paint metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] \
+        [expr {$x + 0.165}] [expr {$y + 0.165}]
+    periphery_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] \
+        [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# local interconnect to metal1
+proc periphery_contact {x y} {
+    periphery_paint locali [expr {$x - 0.165}] [expr {$y - 0.085}] \
+        [expr {$x + 0.165}] [expr {$y + 0.085}]
+    periphery_paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] \
+        [expr {$x + 0.145}] [expr {$y + 0.115}]
+    periphery_paint viali [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# metal1 to metal3
+proc periphery_stack {x y} {
+    periphery_via1 $x $y
+    periphery_via2 $x $y
+}
+
+# tap row under a full-width metal1 rail, centred on y
+# kind psd (substrate) or nsd (n-well); the rail is 0.48 um high.
+proc periphery_rail {kind width y} {
+    set contact [expr {$kind eq "psd" ? "psc" : "nsc"}]
+    periphery_paint $kind 0.3 [expr {$y - 0.17}] [expr {$width - 0.3}] \
+        [expr {$y + 0.17}]
+    periphery_paint $contact 0.42 [expr {$y - 0.085}] [expr {$width - 0.42}] \
+        [expr {$y + 0.085}]
+    periphery_paint locali 0.34 [expr {$y - 0.165}] [expr {$width - 0.34}] \
+        [expr {$y + 0.165}]
+    periphery_paint viali 0.42 [expr {$y - 0.085}] [expr {$width - 0.42}] \
+        [expr {$y + 0.085}]
+    periphery_paint metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+}
+
+# abutment box: the block's full width and height
+proc periphery_outline {width height} {
+    box 0 0 $width $height
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+}
+
+# port label on a box already painted
+proc periphery_pin {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# precharge: BL and BLB enter at the bottom edge
+# VDD rail and n-well taps below the row, PRE_B on the gates above it.
+proc holsram16_precharge {width x_bl x_blb} {
+    set saved [units]
+    set caller [cellname list self]
+    units microns
+    load holsram16_precharge
+    set middle [expr {($x_bl + $x_blb) / 2.0}]
+    set rail 0.6
+    set bottom 1.05
+    set gate [expr {$bottom + 1.32}]
+    set top [expr {$gate + 0.6}]
+
+    periphery_paint nwell 0 0.1 $width [expr {$top - 0.3}]
+    periphery_rail nsd $width $rail
+
+    # pull-ups outside, equaliser between
+    periphery_device p pull_bl 1.0 0.15 [expr {$middle - 1.0}] \
+        [expr {$bottom + 0.5}] botc 0
+    periphery_device p equaliser 0.5 0.15 $middle [expr {$bottom + 0.25}] botc 0
+    periphery_device p pull_blb 1.0 0.15 [expr {$middle + 1.0}] \
+        [expr {$bottom + 0.5}] botc 0
+
+    # sources down to the rail
+    foreach side {-1 1} {
+        set x [expr {$middle + $side * 1.22}]
+        periphery_paint metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] \
+            [expr {$bottom + 0.5}]
+    }
+
+    # BL and BLB: bar under the drains, metal2 from the edge
+    foreach side {-1 1} line [list $x_bl $x_blb] name {BL BLB} {
+        set inner [expr {$middle + $side * 0.105}]
+        set outer [expr {$middle + $side * 0.895}]
+        periphery_paint metal1 [expr {min($inner, $outer)}] [expr {$bottom - 0.06}] \
+            [expr {max($inner, $outer)}] [expr {$bottom + 0.26}]
+        set landing [expr {$middle + $side * 0.5}]
+        periphery_via1 $landing [expr {$bottom + 0.1}]
+        periphery_paint metal2 [expr {$line - 0.13}] 0 [expr {$line + 0.13}] \
+            [expr {$bottom + 0.23}]
+        periphery_paint metal2 [expr {min($line, $landing) - 0.15}] \
+            [expr {$bottom - 0.03}] [expr {max($line, $landing) + 0.15}] \
+            [expr {$bottom + 0.23}]
+        periphery_pin $name metal2 [expr {$line - 0.13}] 0 [expr {$line + 0.13}] 0.3
+    }
+
+    # PRE_B: gate pads joined on metal1, metal3 across
+    periphery_paint metal1 [expr {$middle - 1.145}] [expr {$gate - 0.115}] \
+        [expr {$middle + 1.145}] [expr {$gate + 0.115}]
+    periphery_paint metal1 [expr {$middle - 0.145}] [expr {$bottom + 0.705}] \
+        [expr {$middle + 0.145}] [expr {$gate + 0.115}]
+    periphery_stack $middle $gate
+    periphery_paint metal3 0 [expr {$gate - 0.165}] $width [expr {$gate + 0.165}]
+    periphery_pin PRE_B metal3 0 [expr {$gate - 0.165}] 0.33 [expr {$gate + 0.165}]
+    periphery_pin VDD metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
+    periphery_outline $width $top
+    load $caller
+    units {*}$saved
+    return [lindex [info level 0] 0]
+}
+
+# ----------------------------------------------------------------------------
+# write driver: BL and BLB pass from the top edge to the bottom edge
+# One row, enable devices inside at the bitlines, data devices outside;
+# VSS rail and substrate taps below, WDEN on the inner gates' lower contacts.
+proc holsram16_writedrv {width x_bl x_blb} {
+    set saved [units]
+    set caller [cellname list self]
+    units microns
+    load holsram16_writedrv
+    set middle [expr {($x_bl + $x_blb) / 2.0}]
+    set rail 0.6
+    set row 2.45
+    set enable [expr {$row - 1.275}]
+    set data [expr {$row + 1.275}]
+    set top [expr {$data + 0.6}]
+
+    periphery_rail psd $width $rail
+    foreach side {-1 1} line [list $x_bl $x_blb] name {BL BLB} \
+            inner {enable_bl enable_blb} outer {data_bl data_blb} pin {DB D} {
+        periphery_device n $inner 2.0 0.15 [expr {$middle + $side * 0.5}] $row topc 0
+        periphery_device n $outer 2.0 0.15 [expr {$middle + $side * 1.5}] $row botc 0
+        # source down to the rail
+        set x [expr {$middle + $side * 1.72}]
+        periphery_paint metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $row
+        # series node
+        set x1 [expr {$middle + $side * 0.605}]
+        set x2 [expr {$middle + $side * 1.395}]
+        periphery_paint metal1 [expr {min($x1, $x2)}] [expr {$row - 0.5}] \
+            [expr {max($x1, $x2)}] [expr {$row + 0.5}]
+        # bitline onto the enable drain
+        set landing [expr {$middle + $side * 0.28}]
+        periphery_via1 $landing $row
+        periphery_paint metal2 [expr {$line - 0.13}] 0 [expr {$line + 0.13}] $top
+        periphery_paint metal2 [expr {min($line, $landing) - 0.15}] \
+            [expr {$row - 0.13}] \
+            [expr {max($line, $landing) + 0.15}] [expr {$row + 0.13}]
+        periphery_pin $name metal2 [expr {$line - 0.13}] [expr {$top - 0.3}] \
+            [expr {$line + 0.13}] $top
+        # data gate pin
+        set x [expr {$middle + $side * 1.5}]
+        periphery_paint metal1 [expr {$x - 0.145}] [expr {$data - 0.115}] \
+            [expr {$x + 0.145}] [expr {$top - 0.3}]
+        periphery_pin $pin metal1 [expr {$x - 0.145}] [expr {$top - 0.6}] \
+            [expr {$x + 0.145}] [expr {$top - 0.3}]
+    }
+
+    # WDEN: inner gates joined on metal1, metal3 across
+    periphery_paint metal1 [expr {$middle - 0.645}] [expr {$enable - 0.115}] \
+        [expr {$middle + 0.645}] [expr {$enable + 0.115}]
+    periphery_stack $middle $enable
+    periphery_paint metal3 0 [expr {$enable - 0.165}] $width [expr {$enable + 0.165}]
+    periphery_pin WDEN metal3 0 [expr {$enable - 0.165}] 0.33 [expr {$enable + 0.165}]
+    periphery_pin VSS metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
+    periphery_outline $width $top
+    load $caller
+    units {*}$saved
+    return [lindex [info level 0] 0]
+}
+
+# ----------------------------------------------------------------------------
+# sense amplifier: BL and BLB enter at the top edge
+# From the top: isolation, latch PMOS, latch NMOS, tail, then the logic in
+# two bands of gate columns (a PMOS and an NMOS in each, their gates joined
+# in local interconnect between the rows). Every gate contact is in local
+# interconnect only, so that metal1 drains pass beside it.
+# The latch pairs sit side by side in the same orientation between
+# dummies (PMOS tied to VDD, NMOS to VSS), each row alike in both pairs.
+# The VDD rails (y 6.55, 20.55) and the VSS rails (y 0.6, 11.9) are
+# joined by the column's power straps.
+proc holsram16_senseamp {width x_bl x_blb} {
+    set saved [units]
+    set caller [cellname list self]
+    units microns
+    load holsram16_senseamp
+    set middle [expr {($x_bl + $x_blb) / 2.0}]
+    set top 23.0
+
+    # rails, wells
+    foreach {kind y} {psd 0.6 nsd 6.55 psd 11.9 nsd 20.55} {
+        periphery_rail $kind $width $y
+    }
+    periphery_paint nwell 0 3.3 $width 9.0
+    periphery_paint nwell 0 18.3 $width [expr {$top - 0.3}]
+
+    # -- output band: NAND2 latch and output inverter --
+    # column, NMOS, PMOS, PMOS width, NMOS and PMOS strip nets left to right
+    set band {
+        -2 output_n     output_p     1.68 {DOUT VSS}  {DOUT VDD}
+        -1 latch_qb_n1  latch_qb_p1  0.42 {QB nqb}    {QB VDD}
+         0 latch_qb_n2  latch_qb_p2  0.42 {nqb VSS}   {VDD QB}
+         1 latch_q_n2   latch_q_p2   0.42 {VSS nq}    {Q VDD}
+         2 latch_q_n1   latch_q_p1   0.42 {nq Q}      {VDD Q}
+    }
+    foreach {column n p p_width n_nets p_nets} $band {
+        set x [expr {$middle + $column}]
+        periphery_device n $n 0.84 0.15 $x 1.5 botc 0 viagate 0
+        periphery_device p $p $p_width 0.15 $x [expr {4.37 + $p_width / 2.0}] topc 0 \
+            viagate 0
+        periphery_along locali $x 2.195 4.05 0.165
+        foreach side {-1 1} net $n_nets {
+            if {$net eq "VSS"} {
+                periphery_along metal1 [expr {$x + $side * 0.22}] 0.6 1.5 0.115
+            }
+        }
+        foreach side {-1 1} net $p_nets {
+            if {$net eq "VDD"} {
+                periphery_along metal1 [expr {$x + $side * 0.22}] 4.58 6.55 0.115
+            }
+        }
+    }
+    # series nodes, joined sources
+    periphery_across metal1 [expr {$middle - 0.78}] [expr {$middle - 0.22}] 1.5 0.3
+    periphery_across metal1 [expr {$middle + 1.22}] [expr {$middle + 1.78}] 1.5 0.3
+    periphery_paint metal1 [expr {$middle + 0.105}] 0.6 [expr {$middle + 0.895}] 1.2
+    periphery_across metal1 [expr {$middle - 0.78}] [expr {$middle - 0.22}] 5.0 0.15
+    periphery_across metal1 [expr {$middle + 1.22}] [expr {$middle + 1.78}] 5.0 0.15
+    # drains through the gap: DOUT, QB, Q
+    foreach column {-2.22 -1.22 2.22} {
+        periphery_along metal1 [expr {$middle + $column}] 1.5 4.58 0.115
+    }
+    # QB from the second drain at y 3.6, Q from the second drain at y 3.1
+    periphery_along metal1 [expr {$middle + 0.22}] 3.6 4.58 0.115
+    periphery_across metal1 [expr {$middle + 0.335}] [expr {$middle - 1.7}] 3.6 0.115
+    periphery_along metal1 [expr {$middle + 0.78}] 3.1 4.58 0.115
+    periphery_across metal1 [expr {$middle + 2.22}] [expr {$middle - 0.3}] 3.1 0.115
+    # gates QB, RESB, Q, QB, SETB: column, contact x, y
+    foreach {column x y} {-2 -1.7 3.6  -1 -0.7 2.6  0 -0.3 3.1  1 1.3 3.6  2 1.75 2.6} {
+        periphery_across locali [expr {$middle + $column}] [expr {$middle + $x}] $y \
+            0.085
+        periphery_contact [expr {$middle + $x}] $y
+    }
+    # QB onto the Q gate of the other NAND
+    periphery_via1 [expr {$middle + 0.1}] 3.6
+    periphery_via1 [expr {$middle + 1.3}] 3.6
+    periphery_across metal2 [expr {$middle + 0.1}] [expr {$middle + 1.3}] 3.6 0.13
+    periphery_pin DOUT metal1 [expr {$middle - 2.335}] 2.9 [expr {$middle - 2.105}] 3.3
+
+    # -- sensing band: node inverters, SAE-gated set and reset --
+    # column, NMOS, PMOS, their widths, strip nets left to right
+    set band {
+        -2.5 sense_a_n  sense_a_p  0.42 0.84 {RA VSS}     {RA VDD}
+        -1.5 reset_n2   reset_p2   0.84 0.42 {VSS nres}   {RESB VDD}
+        -0.5 reset_n1   reset_p1   0.84 0.42 {nres RESB}  {VDD RESB}
+         0.5 set_n1     set_p1     0.84 0.42 {SETB nset}  {SETB VDD}
+         1.5 set_n2     set_p2     0.84 0.42 {nset VSS}   {VDD SETB}
+         2.5 sense_b_n  sense_b_p  0.42 0.84 {VSS RB}     {VDD RB}
+    }
+    foreach {column n p n_width p_width n_nets p_nets} $band {
+        set x [expr {$middle + $column}]
+        periphery_device n $n $n_width 0.15 $x [expr {10.55 + $n_width / 2.0}] topc 0 \
+            viagate 0
+        periphery_device p $p $p_width 0.15 $x [expr {7.85 - $p_width / 2.0}] botc 0 \
+            viagate 0
+        periphery_along locali $x 8.17 10.275 0.165
+        foreach side {-1 1} net $n_nets {
+            if {$net eq "VSS"} {
+                periphery_along metal1 [expr {$x + $side * 0.22}] 10.76 11.9 0.115
+            }
+        }
+        foreach side {-1 1} net $p_nets {
+            if {$net eq "VDD"} {
+                periphery_along metal1 [expr {$x + $side * 0.22}] 6.55 7.64 0.115
+            }
+        }
+    }
+    foreach side {-1 1} {
+        # series node, joined supplies
+        periphery_across metal1 [expr {$middle + $side * 0.72}] \
+            [expr {$middle + $side * 1.28}] 10.97 0.3
+        periphery_across metal1 [expr {$middle + $side * 1.72}] \
+            [expr {$middle + $side * 2.28}] 11.6 0.15
+        periphery_across metal1 [expr {$middle + $side * 0.72}] \
+            [expr {$middle + $side * 1.28}] 6.95 0.4
+        # RA, RB and RESB, SETB through the gap
+        periphery_along metal1 [expr {$middle + $side * 2.72}] 7.64 10.76 0.115
+        periphery_along metal1 [expr {$middle + $side * 0.28}] 7.64 10.97 0.115
+        # RESB, SETB from the second drain at y 8.3
+        periphery_along metal1 [expr {$middle + $side * 1.72}] 7.64 8.3 0.115
+        periphery_across metal1 [expr {$middle + $side * 1.835}] \
+            [expr {$middle + $side * 0.28}] 8.3 0.115
+        # RA, RB onto the NAND gates at y 9.8
+        periphery_across metal1 [expr {$middle + $side * 2.72}] \
+            [expr {$middle + $side * 0.8}] 9.8 0.115
+        # gates SA, SAE, RA (mirrored SAB, SAE, RB): column, contact x, y
+        foreach {column x y} {2.5 2.2 9.3  1.5 1.2 8.8  0.5 0.8 9.8} {
+            periphery_across locali [expr {$middle + $side * $column}] \
+                [expr {$middle + $side * $x}] $y 0.085
+            periphery_contact [expr {$middle + $side * $x}] $y
+        }
+        periphery_via1 [expr {$middle + $side * 2.2}] 9.3
+        periphery_via1 [expr {$middle + $side * 1.2}] 8.8
+        # RESB, SETB down to the output band
+        periphery_via1 [expr {$middle + $side * 0.28}] 8.3
+        set landing [expr {$side < 0 ? -0.7 : 1.75}]
+        periphery_via1 [expr {$middle + $landing}] 2.6
+        periphery_along metal2 [expr {$middle + $side * 0.28}] 8.3 6.55 0.1
+        periphery_across metal2 [expr {$middle + $side * 0.28}] \
+            [expr {$middle + $landing}] 6.55 0.1
+        periphery_along metal2 [expr {$middle + $landing}] 6.55 2.6 0.1
+        # SA, SAB from the latch
+        periphery_along metal2 [expr {$middle + $side * 0.675}] 9.3 21.35 0.1
+        periphery_across metal2 [expr {$middle + $side * 0.675}] \
+            [expr {$middle + $side * 2.2}] 9.3 0.13
+    }
+    # SAE to the set and reset gates
+    periphery_across metal2 [expr {$middle - 1.2}] [expr {$middle + 1.2}] 8.8 0.13
+    periphery_along metal2 $middle 8.8 12.475 0.1
+
+    # -- tail: two halves of 4.0 um, one under each latch NMOS, alike --
+    periphery_device n tail_a 2.0 0.15 [expr {$middle - 0.105}] 13.8 topc 0 viagate 0
+    periphery_device n tail_b 2.0 0.15 [expr {$middle + 1.245}] 13.8 topc 0 viagate 0
+    periphery_across locali [expr {$middle - 0.105}] [expr {$middle + 1.245}] 12.475 \
+        0.085
+    periphery_contact $middle 12.475
+    periphery_stack $middle 12.475
+    periphery_paint metal3 0 12.31 $width 12.64
+    # sources beside the gate contacts, down to VSS
+    foreach strip {-0.325 1.025} outer {-0.725 0.6} {
+        periphery_across metal1 [expr {$middle + $strip}] [expr {$middle + $outer}] \
+            12.915 0.115
+        periphery_along metal1 [expr {$middle + $outer}] 11.9 13.03 0.115
+    }
+    # TAIL
+    foreach strip {0.115 1.465} {
+        periphery_along metal1 [expr {$middle + $strip}] 13.8 16.4 0.115
+    }
+    periphery_across metal1 [expr {$middle + 0.115}] [expr {$middle + 1.465}] 15.075 \
+        0.125
+
+    # -- latch: NMOS pair 2.0/0.5, PMOS pair 1.0/0.5, dummies outside --
+    foreach name {dummy_n_left latch_na latch_nb dummy_n_right} \
+            pname {dummy_p_left latch_pa latch_pb dummy_p_right} \
+            column {-1.63 -0.28 1.07 2.42} {
+        set x [expr {$middle + $column}]
+        periphery_device n $name 2.0 0.5 $x 16.4 botc 0 viagate 0
+        periphery_device p $pname 1.0 0.5 $x 19.55 topc 0 viagate 0
+    }
+    foreach column {-1.63 2.42} outer {-0.395 0.395} {
+        set x [expr {$middle + $column}]
+        # dummies: gate tied to both strips in local interconnect
+        periphery_paint locali [expr {$x - 0.48}] 17.2 [expr {$x + 0.48}] 17.76
+        periphery_paint locali [expr {$x - 0.48}] 18.645 [expr {$x + 0.48}] 19.25
+        periphery_along metal1 [expr {$x + $outer}] 11.9 16.4 0.115
+        periphery_along metal1 [expr {$x + $outer}] 19.55 20.55 0.115
+    }
+    foreach column {-0.28 1.07} {
+        set x [expr {$middle + $column}]
+        # gates joined between the rows; sources up to VDD
+        periphery_along locali $x 17.675 18.73 0.25
+        periphery_along metal1 [expr {$x + 0.395}] 19.55 20.55 0.115
+    }
+    foreach side {-1 1} {
+        periphery_via1 [expr {$middle + $side * 0.675}] 16.4
+        periphery_via1 [expr {$middle + $side * 0.675}] 19.55
+    }
+    # cross-coupling: SAB onto the A gates, SA onto the B gates over metal3
+    periphery_across locali [expr {$middle - 0.28}] [expr {$middle + 0.17}] 18.2 0.085
+    periphery_contact [expr {$middle + 0.17}] 18.2
+    periphery_via1 [expr {$middle + 0.17}] 18.2
+    periphery_across metal2 [expr {$middle + 0.17}] [expr {$middle + 0.675}] 18.2 0.13
+    periphery_across locali [expr {$middle + 1.07}] [expr {$middle + 1.52}] 18.2 0.085
+    periphery_contact [expr {$middle + 1.52}] 18.2
+    periphery_stack [expr {$middle + 1.52}] 18.2
+    periphery_across metal3 [expr {$middle - 0.675}] [expr {$middle + 1.52}] 18.2 0.165
+    periphery_via2 [expr {$middle - 0.675}] 18.2
+
+    # -- isolation: BL to SA, BLB to SAB, SAE on the upper contacts --
+    periphery_device p isolation_a 1.0 0.15 [expr {$middle - 0.895}] 21.6 botc 0 \
+        viagate 0
+    periphery_device p isolation_b 1.0 0.15 [expr {$middle + 0.895}] 21.6 botc 0 \
+        viagate 0
+    foreach side {-1 1} line [list $x_bl $x_blb] name {BL BLB} {
+        periphery_via1 [expr {$middle + $side * 0.675}] 21.35
+        set landing [expr {$middle + $side * 1.115}]
+        periphery_via1 $landing 21.85
+        periphery_along metal2 $line 21.85 $top 0.13
+        periphery_across metal2 [expr {$line + $side * 0.13}] $landing 21.85 0.13
+        periphery_pin $name metal2 [expr {$line - 0.13}] [expr {$top - 0.3}] \
+            [expr {$line + 0.13}] $top
+    }
+    periphery_across locali [expr {$middle - 0.895}] [expr {$middle + 0.895}] 22.42 \
+        0.085
+    periphery_contact $middle 22.42
+    periphery_stack $middle 22.42
+    periphery_paint metal3 0 22.255 $width 22.585
+    # both SAE lines joined beside BLB
+    periphery_along metal3 [expr {$middle + 2.4}] 12.31 22.585 0.15
+
+    periphery_pin SAE metal3 0 22.255 0.33 22.585
+    periphery_pin VDD metal1 0 20.31 0.48 20.79
+    periphery_pin VDD metal1 0 6.31 0.48 6.79
+    periphery_pin VSS metal1 0 11.66 0.48 12.14
+    periphery_pin VSS metal1 0 0.36 0.48 0.84
+    periphery_outline $width $top
+    load $caller
+    units {*}$saved
+    return [lindex [info level 0] 0]
+}
