@@ -12,7 +12,7 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 2800000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated layout test unit signoff pattern clean
+.PHONY: all setup generated layout test unit signoff pattern crossings plots clean
 
 all: setup generated ctrl-spice ctrl-cosim layout
 
@@ -66,6 +66,37 @@ pattern: all
 	mkdir -p build
 	signoff sim -j $(JOBS) $(CONFIG) pattern --corner tt | tee build/pattern.log
 	@grep -E '^pattern .*bits_ok=' build/pattern.log | sed -E 's/^pattern ([^:]*):.*(bits_ok=[0-9.]+).*/\1: \2/'
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench once at the crossings of the ranges, outside
+# CI: ss at 1.98 V and -40 C, ss at 1.62 V and 125 C, ff at 1.62 V and
+# 125 C, and the estimated wire loads (wire) high with ff and low with ss.
+# doc/crossings.rst records the figures.
+crossing_ss_1v98_m40  := --corner ss_cold --at vdd=1.98 --at temp=-40
+crossing_ss_1v62_125  := --corner ss_cold --at vdd=1.62 --at temp=125
+crossing_ff_1v62_125  := --corner ff_hot --at vdd=1.62 --at temp=125
+crossing_ff_wire_high := --corner ff_hot --at wire=1.2
+crossing_ss_wire_low  := --corner ss_cold --at wire=0.8
+CROSSING_RUNS := \
+  $(foreach point,ss_1v98_m40 ss_1v62_125 ff_1v62_125, \
+    $(foreach bench,snm write column access,build/crossings/$(point).$(bench).log)) \
+  $(foreach point,ff_wire_high ss_wire_low, \
+    $(foreach bench,column access,build/crossings/$(point).$(bench).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j $(JOBS) $(CROSSING_RUNS)
+	$(TCLSH) tcl/crossings.tcl build/crossings | tee build/crossings/summary.txt
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	signoff sim $(CONFIG) $(word 2,$(subst ., ,$*)) $(crossing_$(word 1,$(subst ., ,$*))) \
+	  --samples 0 --out build/crossings/$* > $@ 2>&1 || true
+
+# ---------------------------------------------------------------- plots
+# PNG of the drawn column for the documents
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/holsram16_column.gds doc/column_layout.png
 
 clean:
 	rm -rf build spec
