@@ -1,6 +1,6 @@
 holsram16 access: core and controller on transistors, column 15 in place
 * ============================================================================
-* access.sp: read access, bitline split and wordline glitch
+* access.sp: read access, bitline split, glitch and control timing
 * ============================================================================
 .include ../spice/holsram16_core.sp
 .include ../build/spice/holsram16_ctrl_gates.sp
@@ -40,7 +40,8 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 
 .option klu
 .control
-save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15)
+save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
++ v(xcore.wlen_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5)
@@ -117,7 +118,72 @@ let from = first_e0 - 1n
 meas tran glitch max second from=$&from
 let wl_glitch_mv = glitch*1000
 
+* read timing of row 15 at column 15: wordline 50 % to sae 50 %, and to a
+* 100 mV split; the margin is the smaller difference of the two reads
+let window = 1
+let develop = 0
+let margin = 1
+let parting = abs(v(xcore.bl15) - v(xcore.blb15))
+foreach n 8 10
+  let start = first_e0 + $n*period
+  meas tran opening when v(xcore.wl15)=$&half rise=1 td=$&start
+  meas tran firing when v(xcore.sae_i)=$&half rise=1 td=$&start
+  meas tran parted when parting=0.1 rise=1 td=$&start
+  let this = firing - opening
+  let window = this lt window ? this : window
+  let this = parted - opening
+  let develop = this gt develop ? this : develop
+  let this = firing - parted
+  let margin = this lt margin ? this : margin
+end
+let t_window_ns = window*1e9
+let t_develop_ns = develop*1e9
+let read_margin_ns = margin*1e9
+
+* writes: the written row's wordline 50 % fall to precharge on (pre_b_i 50 % fall)
+let gap = 1
+let k = 0
+while k lt accesses
+  let word = word{$&k}
+  if word lt 0
+    let row = row{$&k}
+    let start = first_e0 + k*period
+    meas tran closed when v(xcore.wl$&row)=$&half fall=1 td=$&start
+    meas tran opened when v(xcore.pre_b_i)=$&half fall=1 td=$&start
+    let this = opened - closed
+    let gap = this lt gap ? this : gap
+  end
+  let k = k + 1
+end
+let t_wl_pre_ns = gap*1e9
+
+* wlen_i 50 % rise after the last address buffer output that moves
+let lead = 1
+let k = 1
+while k lt accesses
+  let start = first_e0 + k*period
+  let prior = k - 1
+  let new = row{$&k}
+  let old = row{$&prior}
+  let last = 0
+  foreach b 0 1 2 3
+    let moved = (floor(new/2^$b) - 2*floor(new/2^($b + 1))) ne (floor(old/2^$b) - 2*floor(old/2^($b + 1)))
+    if moved
+      meas tran crossed when v(xcore.a_i$b)=$&half cross=1 td=$&start
+      let last = crossed gt last ? crossed : last
+    end
+  end
+  if last gt 0
+    meas tran enabled when v(xcore.wlen_i)=$&half rise=1 td=$&start
+    let this = enabled - last
+    let lead = this lt lead ? this : lead
+  end
+  let k = k + 1
+end
+let t_wlen_lead_ns = lead*1e9
+
 print t_access_ns bl_split_mv wl_glitch_mv read_errors hold_errors
+print t_window_ns t_develop_ns read_margin_ns t_wl_pre_ns t_wlen_lead_ns
 
 * run statistics for the bench time table
 rusage all

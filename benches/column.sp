@@ -1,13 +1,19 @@
-holsram16 column bench: far cell read after the opposite value
+holsram16 column bench: far cell read after the opposite value, core read timing
 * ============================================================================
-* column.sp: one column through kit buffers, reads, writes, hold
+* column.sp: one column with the core's wordline and sae paths
 * ============================================================================
 .option klu
-* holsram16_column and its cells come from the sign-off cell list
+* holsram16_column and its cells come from the sign-off cell list; the
+* decoder blocks are included too, for a configuration that lists the
+* column alone
+.include ../spice/holsram16_predec.sp
+.include ../spice/holsram16_wldrv.sp
 
 * ---------------------------------------------------------------- supplies
 Vvdd   VDD 0 {vdd}
 Vvss   VSS 0 0
+.csparam half = {vdd/2}
+.csparam supply = {vdd}
 
 * ---------------------------------------------------------------- schedule
 * One access every 10 ns from 2 ns: E0 +0, E1 +2.5, E2 +5, E3 +7.5 ns.
@@ -26,15 +32,37 @@ Vvss   VSS 0 0
 .nodeset v(xdut.xcol.xr12.q)=0 v(xdut.xcol.xr13.q)=0 v(xdut.xcol.xr14.q)=0 v(xdut.xcol.xr15.q)=0
 .nodeset v(xdut.xcol.xsa.q)=0
 
+* bench clock, 400 MHz, first edge at E0 of access 0, as in the access bench
+Vclk   clk_s     0 PULSE(0 {vdd} 2n 50p 50p 1.2n 2.5n)
+Rclk   clk_s     clk      100
+Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
+Rrst   rst_s     rst_n    100
+
+* flip-flop inputs, 1.25 ns ahead of the edge that takes them
+* wlen: E0 to E1 on a read, E0 to E2 on a write
+Vwlen  wlen_src  0 PWL(0 0
++ 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0         10.75n 0 10.83n {vdd} 15.75n {vdd} 15.83n 0
++ 20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0     30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0
++ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 55.75n {vdd} 55.83n 0
++ 60.75n 0 60.83n {vdd} 65.75n {vdd} 65.83n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
++ 80.75n 0 80.83n {vdd} 83.25n {vdd} 83.33n 0     90.75n 0 90.83n {vdd} 93.25n {vdd} 93.33n 0
++ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 115.75n {vdd} 115.83n 0
++ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0)
+* sae: E1 to E3 of each read
+Vsae   sae_src   0 PWL(0 0
++ 23.25n 0 23.33n {vdd} 28.25n {vdd} 28.33n 0     33.25n 0 33.33n {vdd} 38.25n {vdd} 38.33n 0
++ 43.25n 0 43.33n {vdd} 48.25n {vdd} 48.33n 0     73.25n 0 73.33n {vdd} 78.25n {vdd} 78.33n 0
++ 83.25n 0 83.33n {vdd} 88.25n {vdd} 88.33n 0     93.25n 0 93.33n {vdd} 98.25n {vdd} 98.33n 0
++ 103.25n 0 103.33n {vdd} 108.25n {vdd} 108.33n 0 123.25n 0 123.33n {vdd} 128.25n {vdd} 128.33n 0)
+
+* address, one level on all four bits (row 15 or row 0), changed after the
+* previous wordline has closed
+Vaddr  addr_src  0 PWL(0 {vdd}
++ 10.75n {vdd} 10.83n 0  20.75n 0 20.83n {vdd}  30.75n {vdd} 30.83n 0  40.75n 0 40.83n {vdd}
++ 60.75n {vdd} 60.83n 0  70.75n 0 70.83n {vdd}  90.75n {vdd} 90.83n 0  100.75n 0 100.83n {vdd})
+
 * precharge off for E0 to E3 of every access
 Vpre   pre_src   0 PULSE(0 {vdd} 2n 80p 80p 7.42n 10n)
-
-* sense enable, E1 to E3 of each read
-Vsae   sae_src   0 PWL(0 0
-+ 24.5n 0 24.58n {vdd} 29.5n {vdd} 29.58n 0   34.5n 0 34.58n {vdd} 39.5n {vdd} 39.58n 0
-+ 44.5n 0 44.58n {vdd} 49.5n {vdd} 49.58n 0   74.5n 0 74.58n {vdd} 79.5n {vdd} 79.58n 0
-+ 84.5n 0 84.58n {vdd} 89.5n {vdd} 89.58n 0   94.5n 0 94.58n {vdd} 99.5n {vdd} 99.58n 0
-+ 104.5n 0 104.58n {vdd} 109.5n {vdd} 109.58n 0  124.5n 0 124.58n {vdd} 129.5n {vdd} 129.58n 0)
 
 * write enable, E0 to E2 of each write, after the data
 Vwden  wden_src  0 PWL(0 0
@@ -46,96 +74,175 @@ Vwden  wden_src  0 PWL(0 0
 Vd     d_src     0 PWL(0 0 12n 0 12.08n {vdd} 62n {vdd} 62.08n 0)
 Vdb    db_src    0 PWL(0 {vdd} 12n {vdd} 12.08n 0 62n 0 62.08n {vdd})
 
-* wordlines: E0 to E1 on a read, E0 to E2 on a write
-Vwl15  wl15_src  0 PWL(0 0
-+ 2n 0 2.08n {vdd} 7n {vdd} 7.08n 0           22n 0 22.08n {vdd} 24.5n {vdd} 24.58n 0
-+ 42n 0 42.08n {vdd} 44.5n {vdd} 44.58n 0     52n 0 52.08n {vdd} 57n {vdd} 57.08n 0
-+ 72n 0 72.08n {vdd} 74.5n {vdd} 74.58n 0     82n 0 82.08n {vdd} 84.5n {vdd} 84.58n 0
-+ 102n 0 102.08n {vdd} 104.5n {vdd} 104.58n 0 112n 0 112.08n {vdd} 117n {vdd} 117.08n 0
-+ 122n 0 122.08n {vdd} 124.5n {vdd} 124.58n 0)
-Vwl0   wl0_src   0 PWL(0 0
-+ 12n 0 12.08n {vdd} 17n {vdd} 17.08n 0       32n 0 32.08n {vdd} 34.5n {vdd} 34.58n 0
-+ 62n 0 62.08n {vdd} 67n {vdd} 67.08n 0       92n 0 92.08n {vdd} 94.5n {vdd} 94.58n 0)
-Vwlr   wlr_src   0 0
+* ---------------------------------------------------------------- controller
+* the controller's wlen and sae flip-flops: wlen behind a kit clock gate
+* that never closes, sae on the clock pin
+Xgate  clk VDD VSS VSS VDD VDD enable_clk sky130_fd_sc_hd__dlclkp_1
+Xfwlen enable_clk wlen_src rst_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__dfrtp_1
+Xfsae  clk sae_src rst_n VSS VSS VDD VDD SAEQ sky130_fd_sc_hd__dfrtp_1
 
-* ---------------------------------------------------------------- drivers
+* ---------------------------------------------------------------- core paths
+* as in holsram16_core: wlen through the delay cells and the decoder, sae
+* through its buffer
+Xwlen_g WLEN    VSS VSS VDD VDD wlen_g  sky130_fd_sc_hd__clkdlybuf4s50_1
+Xwlen_d wlen_g  VSS VSS VDD VDD wlen_d  sky130_fd_sc_hd__dlymetal6s2s_1
+Xwlen   wlen_d  VSS VSS VDD VDD wlen_i  sky130_fd_sc_hd__buf_2
+Xsae    SAEQ    VSS VSS VDD VDD SAE     sky130_fd_sc_hd__buf_12
+
+* address buffers
+Raddr  addr_src  addr_in  1k
+Xa0    addr_in VSS VSS VDD VDD a0 sky130_fd_sc_hd__buf_2
+Xa1    addr_in VSS VSS VDD VDD a1 sky130_fd_sc_hd__buf_2
+Xa2    addr_in VSS VSS VDD VDD a2 sky130_fd_sc_hd__buf_2
+Xa3    addr_in VSS VSS VDD VDD a3 sky130_fd_sc_hd__buf_2
+
+* decoder of the core, all 16 drivers
+Xpre_low  a0 a1 wlen_i pl0 pl1 pl2 pl3 VDD VSS holsram16_predec
+Xpre_high a2 a3 wlen_i ph0 ph1 ph2 ph3 VDD VSS holsram16_predec
+Xwl0   pl0 ph0 WL0  VDD VSS holsram16_wldrv
+Xwl1   pl1 ph0 WL1  VDD VSS holsram16_wldrv
+Xwl2   pl2 ph0 WL2  VDD VSS holsram16_wldrv
+Xwl3   pl3 ph0 WL3  VDD VSS holsram16_wldrv
+Xwl4   pl0 ph1 WL4  VDD VSS holsram16_wldrv
+Xwl5   pl1 ph1 WL5  VDD VSS holsram16_wldrv
+Xwl6   pl2 ph1 WL6  VDD VSS holsram16_wldrv
+Xwl7   pl3 ph1 WL7  VDD VSS holsram16_wldrv
+Xwl8   pl0 ph2 WL8  VDD VSS holsram16_wldrv
+Xwl9   pl1 ph2 WL9  VDD VSS holsram16_wldrv
+Xwl10  pl2 ph2 WL10 VDD VSS holsram16_wldrv
+Xwl11  pl3 ph2 WL11 VDD VSS holsram16_wldrv
+Xwl12  pl0 ph3 WL12 VDD VSS holsram16_wldrv
+Xwl13  pl1 ph3 WL13 VDD VSS holsram16_wldrv
+Xwl14  pl2 ph3 WL14 VDD VSS holsram16_wldrv
+Xwl15  pl3 ph3 WL15 VDD VSS holsram16_wldrv
+
+* other controls through kit buffers
 Rpre   pre_src   pre_in   1k
-Rsae   sae_src   sae_in   1k
 Rwden  wden_src  wden_in  1k
 Rd     d_src     d_in     1k
 Rdb    db_src    db_in    1k
-Rwl15  wl15_src  wl15_in  1k
-Rwl0   wl0_src   wl0_in   1k
-Rwlr   wlr_src   wlr_in   1k
 Xbpre  pre_in  VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_2
-Xbsae  sae_in  VSS VSS VDD VDD SAE   sky130_fd_sc_hd__buf_2
 Xbwden wden_in VSS VSS VDD VDD WDEN  sky130_fd_sc_hd__buf_2
 Xbd    d_in    VSS VSS VDD VDD D     sky130_fd_sc_hd__buf_2
 Xbdb   db_in   VSS VSS VDD VDD DB    sky130_fd_sc_hd__buf_2
-Xbwl15 wl15_in VSS VSS VDD VDD WL15  sky130_fd_sc_hd__buf_2
-Xbwl0  wl0_in  VSS VSS VDD VDD WL0   sky130_fd_sc_hd__buf_2
-Xbwlr  wlr_in  VSS VSS VDD VDD WLR   sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- column
-Xdut WL0 WLR WLR WLR WLR WLR WLR WLR WLR WLR WLR WLR WLR WLR WLR WL15
+Xdut WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_B D DB WDEN SAE DOUT BL BLB VDD VSS holsram16_column
 
-* wire estimates: 0.5 fF a cell pitch, 16 pitches of bitline
-Cbl    BL    VSS  8f
-Cblb   BLB   VSS  8f
-Cwl15  WL15  VSS  0.5f
-Cwl0   WL0   VSS  0.5f
-Cwlr   WLR   VSS  7f
+* ---------------------------------------------------------------- the other 15 columns
+* Rows 0 and 15, the rows read: each cell's two access gates, one on a node
+* held at 0 by its pull-down, the other on a node at 1, bitlines
+* precharged. Sizes as in holsram16_half, the 15 cells as fingers.
+XMon0   VDD WL0  q0  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
+XMpd0   q0  VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15
+XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
+XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
+XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15
+XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
+* SAE pins of 15 sense amplifiers, sizes as in holsram16_senseamp:
+* isolation pair, tail, and the set and reset gating
+XMsiso  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=30
+XMstail VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=15
+XMsgp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30
+XMsgn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=25.2 L=0.15 nf=30
+
+* wire of the other 15 columns, as extracted from the drawn one: 1.7 fF a
+* column on each wordline and 7.4 fF on SAE; the drawn column's own wire
+* comes from its extraction. wire scales them in the crossing runs.
+.param wire = 1
+Csae   SAE   VSS  {wire*111e-15}
+Cwl0   WL0   VSS  {wire*25.5e-15}
+Cwl1   WL1   VSS  {wire*25.5e-15}
+Cwl2   WL2   VSS  {wire*25.5e-15}
+Cwl3   WL3   VSS  {wire*25.5e-15}
+Cwl4   WL4   VSS  {wire*25.5e-15}
+Cwl5   WL5   VSS  {wire*25.5e-15}
+Cwl6   WL6   VSS  {wire*25.5e-15}
+Cwl7   WL7   VSS  {wire*25.5e-15}
+Cwl8   WL8   VSS  {wire*25.5e-15}
+Cwl9   WL9   VSS  {wire*25.5e-15}
+Cwl10  WL10  VSS  {wire*25.5e-15}
+Cwl11  WL11  VSS  {wire*25.5e-15}
+Cwl12  WL12  VSS  {wire*25.5e-15}
+Cwl13  WL13  VSS  {wire*25.5e-15}
+Cwl14  WL14  VSS  {wire*25.5e-15}
+Cwl15  WL15  VSS  {wire*25.5e-15}
 
 * output load: kit flip-flop input and wire
 Xload  VSS DOUT VSS VSS VDD VDD qload sky130_fd_sc_hd__dfxtp_1
 Cdout  DOUT  VSS  10f
 
 * ---------------------------------------------------------------- analysis
-.tran 20p 132.01n 0 20p
+.control
+save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15)
+tran 20p 132.01n 0 20p
 
-* DOUT at the end of each read
-.meas tran dout2  find v(dout) at=31.9n
-.meas tran dout3  find v(dout) at=41.9n
-.meas tran dout4  find v(dout) at=51.9n
-.meas tran dout7  find v(dout) at=81.9n
-.meas tran dout8  find v(dout) at=91.9n
-.meas tran dout9  find v(dout) at=101.9n
-.meas tran dout10 find v(dout) at=111.9n
-.meas tran dout12 find v(dout) at=131.9n
-.meas tran read_errors param='(dout2>vdd/2)+(dout3<vdd/2)+(dout4>vdd/2)+(dout7<vdd/2)+(dout8<vdd/2)+(dout9>vdd/2)+(dout10<vdd/2)+(dout12>vdd/2)'
+* reads: access, row and DOUT expected
+compose reads    values 2  3 4  7  8  9 10 12
+compose rows     values 15 0 15 15 15 0 15 15
+compose expected values 0  1 0  1  1  0 1  0
 
-* bitline split at sae 50 %
-.meas tran bl2   find v(BL)  when v(sae)='vdd/2' rise=1
-.meas tran blb2  find v(BLB) when v(sae)='vdd/2' rise=1
-.meas tran bl3   find v(BL)  when v(sae)='vdd/2' rise=2
-.meas tran blb3  find v(BLB) when v(sae)='vdd/2' rise=2
-.meas tran bl4   find v(BL)  when v(sae)='vdd/2' rise=3
-.meas tran blb4  find v(BLB) when v(sae)='vdd/2' rise=3
-.meas tran bl7   find v(BL)  when v(sae)='vdd/2' rise=4
-.meas tran blb7  find v(BLB) when v(sae)='vdd/2' rise=4
-.meas tran bl8   find v(BL)  when v(sae)='vdd/2' rise=5
-.meas tran blb8  find v(BLB) when v(sae)='vdd/2' rise=5
-.meas tran bl9   find v(BL)  when v(sae)='vdd/2' rise=6
-.meas tran blb9  find v(BLB) when v(sae)='vdd/2' rise=6
-.meas tran bl10  find v(BL)  when v(sae)='vdd/2' rise=7
-.meas tran blb10 find v(BLB) when v(sae)='vdd/2' rise=7
-.meas tran bl12  find v(BL)  when v(sae)='vdd/2' rise=8
-.meas tran blb12 find v(BLB) when v(sae)='vdd/2' rise=8
-.meas tran bl_split_mv param='1000*min(min(min(abs(bl2-blb2),abs(bl3-blb3)),min(abs(bl4-blb4),abs(bl7-blb7))),min(min(abs(bl8-blb8),abs(bl9-blb9)),min(abs(bl10-blb10),abs(bl12-blb12))))'
+let read_errors = 0
+let split = supply
+let split_300ps = supply
+let develop = 0
+let window = 1
+let t_sense = 0
+let before = 0
+let parting = abs(v(bl) - v(blb))
+let i = 0
+while i lt 8
+  let k = reads[i]
+  let row = rows[i]
+  let bit = expected[i]
+  let start = 2n + k*10n
+
+  * DOUT at the end of the read
+  let sample = start + 9.9n
+  meas tran level find v(dout) at=$&sample
+  let seen = level gt half
+  if seen ne bit
+    let read_errors = read_errors + 1
+  end
+
+  * wordline 50 %, sae 50 %, and the split at each
+  meas tran opening when v(wl$&row)=$&half rise=1 td=$&start
+  meas tran firing when v(sae)=$&half rise=1 td=$&start
+  meas tran parted when parting=0.1 rise=1 td=$&start
+  let late = opening + 0.3n
+  meas tran early find parting at=$&late
+  meas tran fired find parting at=$&firing
+  let this = parted - opening
+  let develop = this gt develop ? this : develop
+  let this = firing - opening
+  let window = this lt window ? this : window
+  let split = fired lt split ? fired : split
+  let split_300ps = early lt split_300ps ? early : split_300ps
+
+  * sae 50 % to DOUT 50 % where DOUT moves
+  if bit ne before
+    meas tran settled when v(dout)=$&half cross=1 td=$&firing
+    let this = settled - firing
+    let t_sense = this gt t_sense ? this : t_sense
+  end
+  let before = bit
+  let i = i + 1
+end
+let bl_split_mv = split*1000
+let split_300ps_mv = split_300ps*1000
+let t_develop_ns = develop*1e9
+let t_window_ns = window*1e9
+let t_sense_ns = t_sense*1e9
 
 * DOUT through the writes of the opposite value, to the next sae
-.meas tran held5  max v(dout) from=52n to=74.4n
-.meas tran held11 min v(dout) from=112n to=124.4n
-.meas tran hold_errors param='(held5>vdd/2)+(held11<vdd/2)'
+meas tran held5 max v(dout) from=52n to=74.4n
+meas tran held11 min v(dout) from=112n to=124.4n
+let hold_errors = (held5 gt half) + (held11 lt half)
 
-* sae 50 % to DOUT 50 % on each read that moves DOUT
-.meas tran sense3  trig v(sae) val='vdd/2' rise=2 targ v(dout) val='vdd/2' td=34.5n  rise=1
-.meas tran sense4  trig v(sae) val='vdd/2' rise=3 targ v(dout) val='vdd/2' td=44.5n  fall=1
-.meas tran sense7  trig v(sae) val='vdd/2' rise=4 targ v(dout) val='vdd/2' td=74.5n  rise=1
-.meas tran sense9  trig v(sae) val='vdd/2' rise=6 targ v(dout) val='vdd/2' td=94.5n  fall=1
-.meas tran sense10 trig v(sae) val='vdd/2' rise=7 targ v(dout) val='vdd/2' td=104.5n rise=1
-.meas tran sense12 trig v(sae) val='vdd/2' rise=8 targ v(dout) val='vdd/2' td=124.5n fall=1
-.meas tran t_sense_ns param='1e9*max(max(max(sense3,sense4),max(sense7,sense9)),max(sense10,sense12))'
+print read_errors hold_errors bl_split_mv split_300ps_mv t_develop_ns t_window_ns t_sense_ns
 
+* run statistics for the bench time table
+rusage all
+.endc
 .end

@@ -74,7 +74,9 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 .option klu
 .save v(bits_ok0) v(bits_ok1) v(bits_ok2) v(bits_ok3) v(bits_ok4)
 + v(bits_ok5) v(bits_ok6) v(bits_ok7) v(bits_ok8) v(bits_ok9)
-.tran 20p 667.01n 0 20p
+* 100 ps steps: bits_ok is the same as with 10 ps at tt and ss_cold, in a
+* quarter of the time (doc/notes/step_settings.md)
+.tran 100p 667.01n 0 100p
 .meas tran bit0  FIND v(bits_ok0) AT=665n
 .meas tran bit1  FIND v(bits_ok1) AT=665n
 .meas tran bit2  FIND v(bits_ok2) AT=665n
@@ -89,8 +91,7 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 + + (bit3 > vdd/2)*8 + (bit4 > vdd/2)*16 + (bit5 > vdd/2)*32 + (bit6 > vdd/2)*64
 + + (bit7 > vdd/2)*128 + (bit8 > vdd/2)*256 + (bit9 > vdd/2)*512'
 * ngspice lowers trtol to 1 when a deck holds XSPICE devices. The analog
-* default of 7, which every other transient deck runs with, is restored;
-* TMAX of 20 ps still bounds every step.
+* default of 7, which every other transient deck runs with, is restored.
 .control
 set xtrtol=7
 .endc

@@ -8,10 +8,11 @@ set bits    16
 set drawn   15
 set kit     sky130_fd_sc_hd
 
-# Estimated wire loads of a schematic column, per cell pitch (fF)
-set bitline_pitch_ff  0.5
-set wordline_pitch_ff 0.5
-set control_pitch_ff  0.5
+# Wire loads of a schematic column (fF), as extracted from the drawn one:
+# each bitline, and its share of each wordline and control line
+set bitline_ff   8.7
+set wordline_ff  1.7
+set control_ff   {pre_b_i 1.7 sae_i 7.4 wden_i 1.7}
 
 proc cell {name args} {
     global kit
@@ -36,6 +37,9 @@ puts ".include holsram16_predec.sp"
 puts ".include holsram16_wldrv.sp"
 puts ".include holsram16_column.sp"
 puts ""
+puts "* scale of the estimated wire loads, 1 but in the crossing runs"
+puts ".param wire = 1"
+puts ""
 puts ".subckt holsram16_core [join $ports]"
 
 puts ""
@@ -43,14 +47,16 @@ puts "* control buffers, sized for about 100 fF across 16 columns"
 cell pre_b   PRE_B  pre_b_i   buf_12
 cell sae     SAE    sae_i     buf_12
 puts "* wlen and wden leave the controller behind address and data, each"
-puts "* side through a kit clock gate. Three delay cells here cover the address"
-puts "* buffer and the predecoder's complement inverter: at ss, 1.62 V, -40 C"
-puts "* wlen_i rises 0.49 ns after the last address buffer output."
+puts "* side through a kit clock gate. Two delay cells here cover the address"
+puts "* buffer and the predecoder's complement inverter: wlen_i rises 0.76 ns"
+puts "* after the last address buffer output at ss, 1.62 V, -40 C, and 0.46 ns"
+puts "* at tt (access bench, kit cells extracted)."
+puts "* dlygate4sd3_1 is not used: its 0.42 / 0.5 um hvt pfet fails ngspice's"
+puts "* model check at ss, and then conducts six times too much."
 foreach {net driver} {wlen buf_2 wden buf_8} {
     set pin [string toupper $net]
-    cell ${net}_g $pin      ${net}_g dlygate4sd3_1
-    cell ${net}_h ${net}_g  ${net}_h dlygate4sd3_1
-    cell ${net}_d ${net}_h  ${net}_d dlymetal6s2s_1
+    cell ${net}_g $pin      ${net}_g clkdlybuf4s50_1
+    cell ${net}_d ${net}_g  ${net}_d dlymetal6s2s_1
     cell $net     ${net}_d  ${net}_i $driver
 }
 
@@ -86,16 +92,17 @@ for {set c 0} {$c < $bits} {incr c} {
 }
 
 puts ""
-puts "* wire loads of the schematic columns"
+puts "* wire loads of the schematic columns; the drawn column brings its own"
+set schematic [expr {$bits - 1}]
 for {set c 0} {$c < $bits} {incr c} {
-    set load [expr {$words * $bitline_pitch_ff}]
-    puts [format "Cbl%-3d bl%d  VSS %gf" $c $c $load]
-    puts [format "Cblb%-2d blb%d VSS %gf" $c $c $load]
+    if {$c == $drawn} continue
+    puts [format "Cbl%-3d bl%d  VSS {wire*%ge-15}" $c $c $bitline_ff]
+    puts [format "Cblb%-2d blb%d VSS {wire*%ge-15}" $c $c $bitline_ff]
 }
 for {set r 0} {$r < $words} {incr r} {
-    puts [format "Cwl%-3d wl%d VSS %gf" $r $r [expr {$bits * $wordline_pitch_ff}]]
+    puts [format "Cwl%-3d wl%d VSS {wire*%ge-15}" $r $r [expr {$schematic * $wordline_ff}]]
 }
-foreach net {pre_b_i sae_i wden_i} {
-    puts [format "C%-9s %-8s VSS %gf" $net $net [expr {$bits * $control_pitch_ff}]]
+foreach {net load} $control_ff {
+    puts [format "C%-9s %-8s VSS {wire*%ge-15}" $net $net [expr {$schematic * $load}]]
 }
 puts ".ends holsram16_core"

@@ -85,6 +85,12 @@ foreach name [lsort [array names sequences]] {
         puts $file [format ".csparam word%d = %d" $k $expected]
         incr k
     }
+    puts $file "* row of each access"
+    set k 0
+    foreach access $accesses {
+        puts $file [format ".csparam row%d = %d" $k [lindex $access 1]]
+        incr k
+    }
     puts $file ""
 
     # ce high from the first access to the last; we and data per access
