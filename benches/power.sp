@@ -43,7 +43,7 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 save v(clk) i(vddc) i(vddm)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 20p 91.01n 0 20p
+tran 50p 91.01n 0 50p
 
 * read check, just before the next access
 let read_errors = 0

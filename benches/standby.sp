@@ -41,7 +41,7 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 .option klu
 .control
 save v(clk) i(vddc) i(vddm) v(xcore.pre_b_i) v(xcore.wl5) v(xcore.wl10)
-tran 20p 99.01n 0 20p
+tran 100p 99.01n 0 100p
 
 * the last access ends at 50 ns and the clock stops at 53 ns
 meas tran ctrl_amps avg i(vddc) from=79n to=99n

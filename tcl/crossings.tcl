@@ -25,6 +25,12 @@ foreach log $logs {
     set rows {}
     foreach line $lines {
         if {[regexp "^$bench \[^:\]*: (.*)$" $line -> values]} {
+            # a run that failed prints its error here in place of figures
+            if {![regexp {^\w+=} $values]} {
+                puts [format "%-14s %-7s ERROR: %s" $point $bench $values]
+                set status 1
+                continue
+            }
             lappend figures $values
         } elseif {[regexp {^row (\S+), ([^:]*): (\S+)} $line -> row verdict value]} {
             lappend rows "$row, $verdict: $value"

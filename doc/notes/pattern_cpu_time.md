@@ -17,3 +17,7 @@ devices runs with. Its reset phase then ran at about 3.2 s a nanosecond
 (25 s for 8 ns at tt, six runs side by side). A whole run at ff_hot, made
 by hand with seven other runs beside it, took 43 minutes for 37,203 time
 points; the sign-off run's own times are in the README.
+
+The 20 ps step of every deck was later replaced by steps chosen from runs
+against a 10 ps reference (step_settings.md): 100 ps for the pattern and
+standby decks, 50 ps for power, 20 ps for access and column.

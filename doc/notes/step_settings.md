@@ -1,0 +1,79 @@
+# Step settings of the transient decks
+
+The first decks ran every transient with a 20 ps print step and a 20 ps
+step limit, and the sign-off run took 63 minutes, 31 to 34 of them in each
+pattern run. Each whole-core deck was run again at tt and ss_cold with the
+print step equal to the step limit, 10 ps being the reference, and the
+largest step that keeps every printed figure was taken: t_access_ns within
+10 ps, power within 1 %, and bits_ok, read and hold errors unchanged.
+
+The runs were made with `signoff sim signoff/holsram16.toml BENCH --corner
+tt,ss_cold -j 2`, six to nine ngspice runs sharing the eight cores, so the
+seconds compare within a table better than across tables. The pattern runs
+had column 15 on the schematic and the first delay cells; the access and
+power runs had the drawn column extracted and the new delay cells, with
+the kit cells on their SPICE.
+
+## Pattern (bits_ok, seconds)
+
+| step | tt | ss_cold |
+|---|---|---|
+| 10 ps | 512, 1932 | 512, 1867 |
+| 50 ps | 512, 753 | 512, 697 |
+| 100 ps | 512, 540 | 512, 538 |
+
+At 100 ps the four 1.5 V points gave 512 too (tt at 0 and 70 C 552 and
+525 s, ss_cold 587 and 604 s). The pattern deck runs at 100 ps.
+
+## Access (ns; seconds)
+
+| step | corner | t_access | t_window | t_develop | t_wl_pre | t_wlen_lead | errors | seconds |
+|---|---|---|---|---|---|---|---|---|
+| 10 ps | tt | 3.314 | 1.837 | 0.060 | 1.761 | 0.340 | 0, 0 | 524 |
+| 20 ps | tt | 3.318 | 1.826 | 0.059 | 1.750 | 0.348 | 0, 0 | 338 |
+| 50 ps | tt | 3.334 | 1.818 | 0.055 | 1.741 | 0.372 | 0, 0 | 231 |
+| 100 ps | tt | 3.324 | 1.818 | 0.053 | 1.752 | 0.371 | 0, 0 | 212 |
+| 10 ps | ss_cold | 3.934 | 1.415 | 0.125 | 1.297 | 0.562 | 0, 0 | 558 |
+| 20 ps | ss_cold | 3.935 | 1.406 | 0.124 | 1.292 | 0.567 | 0, 0 | 391 |
+| 50 ps | ss_cold | 3.954 | 1.371 | 0.118 | 1.266 | 0.578 | 0, 0 | 273 |
+| 100 ps | ss_cold | 3.957 | 1.397 | 0.106 | 1.261 | 0.580 | 0, 0 | 245 |
+
+Only 20 ps keeps t_access within 10 ps (4 ps at tt, 1 ps at ss_cold); 50 ps
+is 20 ps off. The access deck stays at 20 ps.
+
+## Power (mW; seconds)
+
+| step | tt | ss_cold |
+|---|---|---|
+| 10 ps | 0.6829, 453 | 0.4601, 493 |
+| 50 ps | 0.6794 (-0.5 %), 179 | 0.4581 (-0.4 %), 212 |
+| 100 ps | 0.6769 (-0.9 %), 169 | 0.4567 (-0.7 %), 197 |
+
+read_errors was 0 in every run. The power deck runs at 50 ps, which keeps
+half the allowed 1 % at less than half the cost of 10 ps; 100 ps saves
+little more and comes close to the bound.
+
+## Standby (uA; seconds)
+
+| step | tt | ss_cold |
+|---|---|---|
+| 10 ps | 1.7005, 370 | STANDBY_SS10 |
+| 100 ps | 1.6931 (-0.4 %), 114 | 1.5148, 153 |
+
+The standby figure is the mean supply current over the last 20 ns, long
+after the clock has stopped. The standby deck runs at 100 ps.
+
+## Column (ns, mV; seconds)
+
+| step | corner | t_window | t_develop | split_300ps | t_sense | errors | seconds |
+|---|---|---|---|---|---|---|---|
+| 10 ps | tt | 1.620 | 0.059 | 1045.1 | 0.386 | 0, 0 | 57 |
+| 20 ps | tt | 1.610 | 0.057 | 1045.5 | 0.387 | 0, 0 | 36 |
+| 50 ps | tt | 1.591 | 0.053 | 1043.8 | 0.387 | 0, 0 | 25 |
+| 10 ps | ss_cold | 1.023 | 0.150 | 419.6 | 0.748 | 0, 0 | 59 |
+| 20 ps | ss_cold | 1.016 | 0.149 | 419.9 | 0.748 | 0, 0 | 35 |
+| 50 ps | ss_cold | 0.975 | 0.144 | 425.7 | 0.752 | 0, 0 | 23 |
+
+At 50 ps the window moves by up to 48 ps, so the column deck stays at
+20 ps. The column's figures come from its own bench at the drawn column,
+with the wire of the other columns from its extraction.
