@@ -10,9 +10,10 @@ largest step that keeps every printed figure was taken: t_access_ns within
 The runs were made with `signoff sim signoff/holsram16.toml BENCH --corner
 tt,ss_cold -j 2`, six to nine ngspice runs sharing the eight cores, so the
 seconds compare within a table better than across tables. The pattern runs
-had column 15 on the schematic and the first delay cells; the access and
-power runs had the drawn column extracted and the new delay cells, with
-the kit cells on their SPICE.
+had column 15 on the schematic and the first delay cells; the access,
+power and standby runs had the drawn column extracted, the new delay cells
+and the first wire estimates, with the kit cells on their SPICE; the
+column runs had the netlists of this change.
 
 ## Pattern (bits_ok, seconds)
 
@@ -57,8 +58,8 @@ little more and comes close to the bound.
 
 | step | tt | ss_cold |
 |---|---|---|
-| 10 ps | 1.7005, 370 | STANDBY_SS10 |
-| 100 ps | 1.6931 (-0.4 %), 114 | 1.5148, 153 |
+| 10 ps | 1.7005, 370 | 1.5165, 412 |
+| 100 ps | 1.6931 (-0.4 %), 114 | 1.5148 (-0.1 %), 153 |
 
 The standby figure is the mean supply current over the last 20 ns, long
 after the clock has stopped. The standby deck runs at 100 ps.
