@@ -42,34 +42,27 @@ proc periphery_device {kind name w l cx cy args} {
     identify $name
 }
 
+# rectangles centred on x y, each given as layer, half width, half height
+proc periphery_centred {x y shapes} {
+    foreach {layer half_x half_y} $shapes {
+        periphery_paint $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
+            [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
 # metal1 to metal2
 proc periphery_via1 {x y} {
-    periphery_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] \
-        [expr {$x + 0.16}] [expr {$y + 0.13}]
-    periphery_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] \
-        [expr {$x + 0.16}] [expr {$y + 0.13}]
-    periphery_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] \
-        [expr {$x + 0.13}] [expr {$y + 0.13}]
+    periphery_centred $x $y {metal1 0.16 0.13 metal2 0.16 0.13 via1 0.13 0.13}
 }
 
 # metal2 to metal3
 proc periphery_via2 {x y} {
-    periphery_paint metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] \
-        [expr {$x + 0.14}] [expr {$y + 0.185}]
-    periphery_paint metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] \
-        [expr {$x + 0.165}] [expr {$y + 0.165}]
-    periphery_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] \
-        [expr {$x + 0.14}] [expr {$y + 0.14}]
+    periphery_centred $x $y {metal2 0.14 0.185 metal3 0.165 0.165 via2 0.14 0.14}
 }
 
 # local interconnect to metal1
 proc periphery_contact {x y} {
-    periphery_paint locali [expr {$x - 0.165}] [expr {$y - 0.085}] \
-        [expr {$x + 0.165}] [expr {$y + 0.085}]
-    periphery_paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] \
-        [expr {$x + 0.145}] [expr {$y + 0.115}]
-    periphery_paint viali [expr {$x - 0.085}] [expr {$y - 0.085}] \
-        [expr {$x + 0.085}] [expr {$y + 0.085}]
+    periphery_centred $x $y {locali 0.165 0.085 metal1 0.145 0.115 viali 0.085 0.085}
 }
 
 # metal1 to metal3
