@@ -86,6 +86,28 @@ proc periphery_rail {kind width y} {
     periphery_paint metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
 }
 
+# each block is drawn in its own cell, in um, and the caller's cell and
+# units are restored after it
+proc periphery_begin {cell} {
+    set state [list [units] [cellname list self]]
+    units microns
+    load $cell
+    return $state
+}
+proc periphery_end {state width height} {
+    periphery_outline $width $height
+    load [lindex $state 1]
+    units {*}[lindex $state 0]
+}
+
+# control line shared by all columns: metal3 across the block from a
+# metal1 pad at x y, labelled at the left edge
+proc periphery_control {name x y width} {
+    periphery_stack $x $y
+    periphery_paint metal3 0 [expr {$y - 0.165}] $width [expr {$y + 0.165}]
+    periphery_pin $name metal3 0 [expr {$y - 0.165}] 0.33 [expr {$y + 0.165}]
+}
+
 # abutment box: the block's full width and height
 proc periphery_outline {width height} {
     box 0 0 $width $height
@@ -105,10 +127,7 @@ proc periphery_pin {name layer x1 y1 x2 y2} {
 # precharge: BL and BLB enter at the bottom edge
 # VDD rail and n-well taps below the row, PRE_B on the gates above it.
 proc holsram16_precharge {width x_bl x_blb} {
-    set saved [units]
-    set caller [cellname list self]
-    units microns
-    load holsram16_precharge
+    set state [periphery_begin holsram16_precharge]
     set middle [expr {($x_bl + $x_blb) / 2.0}]
     set rail 0.6
     set bottom 1.05
@@ -153,13 +172,9 @@ proc holsram16_precharge {width x_bl x_blb} {
         [expr {$middle + 1.145}] [expr {$gate + 0.115}]
     periphery_paint metal1 [expr {$middle - 0.145}] [expr {$bottom + 0.705}] \
         [expr {$middle + 0.145}] [expr {$gate + 0.115}]
-    periphery_stack $middle $gate
-    periphery_paint metal3 0 [expr {$gate - 0.165}] $width [expr {$gate + 0.165}]
-    periphery_pin PRE_B metal3 0 [expr {$gate - 0.165}] 0.33 [expr {$gate + 0.165}]
+    periphery_control PRE_B $middle $gate $width
     periphery_pin VDD metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
-    periphery_outline $width $top
-    load $caller
-    units {*}$saved
+    periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
 
@@ -168,10 +183,7 @@ proc holsram16_precharge {width x_bl x_blb} {
 # One row, enable devices inside at the bitlines, data devices outside;
 # VSS rail and substrate taps below, WDEN on the inner gates' lower contacts.
 proc holsram16_writedrv {width x_bl x_blb} {
-    set saved [units]
-    set caller [cellname list self]
-    units microns
-    load holsram16_writedrv
+    set state [periphery_begin holsram16_writedrv]
     set middle [expr {($x_bl + $x_blb) / 2.0}]
     set rail 0.6
     set row 2.45
@@ -212,13 +224,9 @@ proc holsram16_writedrv {width x_bl x_blb} {
     # WDEN: inner gates joined on metal1, metal3 across
     periphery_paint metal1 [expr {$middle - 0.645}] [expr {$enable - 0.115}] \
         [expr {$middle + 0.645}] [expr {$enable + 0.115}]
-    periphery_stack $middle $enable
-    periphery_paint metal3 0 [expr {$enable - 0.165}] $width [expr {$enable + 0.165}]
-    periphery_pin WDEN metal3 0 [expr {$enable - 0.165}] 0.33 [expr {$enable + 0.165}]
+    periphery_control WDEN $middle $enable $width
     periphery_pin VSS metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
-    periphery_outline $width $top
-    load $caller
-    units {*}$saved
+    periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
 
@@ -233,10 +241,7 @@ proc holsram16_writedrv {width x_bl x_blb} {
 # The VDD rails (y 6.55, 20.55) and the VSS rails (y 0.6, 11.9) are
 # joined by the column's power straps.
 proc holsram16_senseamp {width x_bl x_blb} {
-    set saved [units]
-    set caller [cellname list self]
-    units microns
-    load holsram16_senseamp
+    set state [periphery_begin holsram16_senseamp]
     set middle [expr {($x_bl + $x_blb) / 2.0}]
     set top 23.0
 
@@ -446,18 +451,14 @@ proc holsram16_senseamp {width x_bl x_blb} {
     periphery_across locali [expr {$middle - 0.895}] [expr {$middle + 0.895}] 22.42 \
         0.085
     periphery_contact $middle 22.42
-    periphery_stack $middle 22.42
-    periphery_paint metal3 0 22.255 $width 22.585
+    periphery_control SAE $middle 22.42 $width
     # both SAE lines joined beside BLB
     periphery_along metal3 [expr {$middle + 2.4}] 12.31 22.585 0.15
 
-    periphery_pin SAE metal3 0 22.255 0.33 22.585
     periphery_pin VDD metal1 0 20.31 0.48 20.79
     periphery_pin VDD metal1 0 6.31 0.48 6.79
     periphery_pin VSS metal1 0 11.66 0.48 12.14
     periphery_pin VSS metal1 0 0.36 0.48 0.84
-    periphery_outline $width $top
-    load $caller
-    units {*}$saved
+    periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
