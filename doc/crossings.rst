@@ -21,6 +21,8 @@ The crossing points are listed in the following table. The wire factor
 scales every estimated wire load of the core and of the column bench (the
 wordlines, SAE, pre_b, wden and the bitlines of the fifteen schematic
 columns). The drawn column keeps its extracted capacitance at every point.
+signoff's cap corner selects only the kit's capacitor models, which the
+macro does not use, so the wire factor stands in for it.
 
 .. list-table::
    :header-rows: 1

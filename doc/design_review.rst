@@ -158,3 +158,68 @@ kept with the review because it changes the reasons of the corner set.
        project adds the read mismatch run at fs_cold as a row of its own.
      - snm and write benches at ten points; read_mismatch_fs (column bench,
        30 samples at fs_cold).
+
+4 Review of the first landing
+=============================
+
+The first landing (commit e1e93c3) was read and partly re-run by a review
+that had no part in the design. Its findings on the delay cells, the read
+timing and the simulation cost are given in the following table. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The core's wlen and wden chains used dlygate4sd3_1, whose 0.42 / 0.5
+       um hvt pfet fails ngspice's model parameter check at ss (Dsub and
+       Pclm negative). Sign-off runs with the check off, and that bin then
+       conducts 58.7 uA against 9.7 uA for W = 0.45 um at ss, -40 C, so
+       both chains were more than twice too fast at ss, and the DR5 margin
+       and the wordline-to-sae window rested on that error.
+     - high
+     - One clkdlybuf4s50_1 and one dlymetal6s2s_1 a chain, whose devices
+       pass the check at every process. The kit cells of the wordline,
+       sae and address paths are simulated from their extracted layout
+       (junction areas and wiring), which shortens the window by 0.42 ns
+       at ss_cold.
+     - tests/test_model_check.tcl (every device size of the netlists and
+       the kit cells that they use, at the five processes, without
+       ng_nomodcheck) in `make test`; rows read_margin,
+       wordline_precharge_gap and wlen_after_address at every corner, the
+       first two also at the 1.5 V points.
+   * - L2
+     - The bitlines were fully discharged at sae at every corner, so
+       bitline_split and read_mismatch would pass with an access device of
+       twice the length or a sense amplifier of ten times the offset.
+     - medium
+     - The column bench takes the core's read timing (the controller's
+       clock gate and flip-flops, the delay cells, decoder and wordline
+       drivers, the sae buffer, and the other columns' gates and wire)
+       and prints the time to a 100 mV split and the split 0.3 ns after
+       the wordline. The access bench prints the window, the development
+       time and their difference on row 15 of the drawn column.
+     - column bench (t_develop_ns, split_300ps_mv beside read_errors in
+       the mismatch samples); access bench (read_margin_ns, a row at every
+       corner and the 1.5 V points).
+   * - L4
+     - The sign-off run took 63 minutes, half of it from the 20 ps step
+       limit of the whole-core decks.
+     - medium
+     - Step settings chosen against a 10 ps reference at tt and ss_cold,
+       keeping every printed figure: 100 ps for pattern and standby,
+       50 ps for power, 20 ps for access and column.
+     - doc/notes/step_settings.md; the bench times and CI wall time in
+       the README.
+
+The crossing runs of the corners (doc/crossings.rst) found no block that
+stopped working and no missed row, so they changed nothing in the design.
+They showed one figure that signoff could not judge: method gaps under
+0.3 mV, which it takes for a figure printed without its unit's prefix; the
+snm bench now declares method_gap_mv as printed in mV.

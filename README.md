@@ -31,7 +31,8 @@ columns, as shown below.
     +-->| 16 columns: holsram16_precharge, 16 x             |
         | holsram16_bitcell, holsram16_writedrv,            |
         | holsram16_senseamp (current latch, PMOS           |
-        | isolation, sae-gated set-reset dout latch)        |
+        | isolation, sae-gated set-reset dout latch);       |
+        | column 15 drawn in Magic and extracted            |
         +-----------------------------+----------------------+
                                       | dout[15:0]
 ```
@@ -49,63 +50,108 @@ E0 that starts the access).
 
 ## 2 Results
 
-The figures below come from the sign-off run that `.ci/run` made to its end
-in a clean clone of commit e275d46 on 2026-12-25 (`signoff run -j 8
-signoff/holsram16.toml`, verdict SIGNOFF OPEN with every failing item on
-the list of open items). Every block was simulated as its schematic with
-estimated wire loads: no block is drawn or extracted yet and the model is
-not built, so no figure comes from an extraction or from the model. The
-table lists each row with its limit, its worst figure and the corner where
-that occurs.
+The figures below come from the sign-off run that `.ci/run` made in a clean
+clone of commit d4f2fca on 2026-12-26, with an empty HOME (`signoff run -j
+8` on both configurations, verdicts SIGNOFF OPEN for holsram16 with every
+failing item on the list of open items, and SIGNOFF PASS for
+holsram16_column). Column 15 is drawn and simulated from its extraction
+(capacitance only) in every bench of the macro, with the other fifteen
+columns on the schematic and the wire loads taken from the drawn column.
+The cells, decoder, precharge and controller run from their schematics,
+and the kit cells of the wordline, sae and address paths from their
+extracted layout. No figure comes from the model, which is not built yet.
+The table lists each row with its limit, its worst figure and the corner
+where that occurs.
 
-| row | limit | worst | where | status |
+| row | limit | worst | where | from |
 |---|---|---|---|---|
-| function_tt | at least 512 bits | 512 | tt | met |
-| function | at least 512 bits | 512 | every corner | met |
-| function_1v5 (stretch) | at least 512 bits | 512 | tt and ss_cold at 1.5 V, 0 and 70 C | met |
-| read_snm | at least 110 mV | 302.45 mV | sf_hot, 125 C | met |
-| read_snm_3sigma | at least 30 mV | 227.13 mV | sf_hot, 125 C | met |
-| read_snm_3sigma_stretch | at least 60 mV | 227.13 mV | sf_hot, 125 C | met |
-| snm_methods_agree | at most 10 mV | 0.5 mV | ss_cold, -40 C | met |
-| hold_snm (recorded) | none | 582.07 mV | lowest of ten points | recorded |
-| write_margin | at least 200 mV | 382.66 mV | fs_cold, 125 C | met |
-| read_access | at most 5 ns | 3.67 ns | ss_cold | met |
-| bitline_split | at least 100 mV | 1599.9 mV | sf_hot | met |
-| read_mismatch | 0 bits | 0 | ss_cold, sf_hot (30 samples each) | met |
-| read_mismatch_fs (project) | 0 bits | 0 | fs_cold (30 samples) | met |
-| dout_hold (project) | 0 bits | 0 | every corner | met |
-| access_hold (project) | 0 bits | 0 | every corner | met |
-| access_reads (project) | 0 bits | 0 | every corner | met |
-| standby_current | at most 30 uA | 13.83 uA | ff_hot | met |
-| power | at most 1 mW | 0.670 mW | tt | met |
+| function_tt | at least 512 bits | 512 | tt | column 15 extracted |
+| function | at least 512 bits | 512 | every corner | column 15 extracted |
+| function_1v5 (stretch) | at least 512 bits | 512 | tt and ss_cold at 1.5 V, 0 and 70 C | column 15 extracted |
+| read_snm | at least 110 mV | 302.45 mV | sf_hot, 125 C | schematic cell |
+| read_snm_3sigma | at least 30 mV | 227.13 mV | sf_hot, 125 C | schematic cell |
+| read_snm_3sigma_stretch | at least 60 mV | 227.13 mV | sf_hot, 125 C | schematic cell |
+| snm_methods_agree | at most 10 mV | 0.5 mV | ss_cold, -40 C | schematic cell |
+| hold_snm (recorded) | none | 582.07 mV | lowest of ten points | schematic cell |
+| write_margin | at least 200 mV | 382.66 mV | fs_cold, 125 C | schematic cell |
+| read_access | at most 5 ns | 4.404 ns | ss_cold | column 15 extracted |
+| bitline_split | at least 100 mV | 1584.7 mV | sf_hot | column 15 extracted |
+| read_mismatch | 0 bits | 0 | ss_cold, sf_hot (30 samples each) | column 15 extracted |
+| read_mismatch_fs (project) | 0 bits | 0 | fs_cold (30 samples) | column 15 extracted |
+| dout_hold (project) | 0 bits | 0 | every corner | column 15 extracted |
+| access_hold (project) | 0 bits | 0 | every corner | column 15 extracted |
+| access_reads (project) | 0 bits | 0 | every corner | column 15 extracted |
+| read_margin (project) | at least 0 ns | 0.847 ns | ss_cold | column 15 extracted |
+| read_margin_1v5 (project) | at least 0 ns | 0.394 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
+| wordline_precharge_gap (project) | at least 0 ns | 0.804 ns | ss_cold | column 15 extracted |
+| wordline_precharge_gap_1v5 (project) | at least 0 ns | 0.382 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
+| wlen_after_address (project) | at least 0 ns | 0.361 ns | ff_hot | column 15 extracted |
+| standby_current | at most 30 uA | 13.82 uA | ff_hot | column 15 extracted |
+| power | at most 1 mW | 0.906 mW | tt | column 15 extracted |
+| column_reads (holsram16_column) | 0 bits | 0 | every corner | column 15 extracted, alone |
 | model_access, logic_bench, reset_unknown, flow rows | as specified | none | | not built (open items) |
 
-The power figure splits into 0.214 mW of the controller and 0.457 mW of the
-core, and the standby figure into 0.56 uA and 13.27 uA. The access time is
-3.04 ns at ff_hot, 3.18 ns at tt and 3.33 to 3.35 ns at fs_cold and sf_hot,
-and the unselected wordlines stay under 25 mV at every corner. The planted
-fault cell_sizing_slip was caught by read_snm (56.5 mV at ff_hot, 125 C).
+The drawn column has zero DRC errors in KLayout's deck and in Magic's full
+rules, matches its schematic in LVS (132 devices, 26 ports), and carries
+124.4 fF of extracted wiring. The planted faults were both caught:
+cell_sizing_slip by read_snm, and layout_bitlines_crossed (the sense
+amplifier placed mirrored, so BL and BLB cross at its inputs) by LVS.
 
-The open items of signoff/pending, which `make test` prints, hold every row
-that is not met and every part and fault that is not built yet.
+The read path of the access bench, on the reads of row 15 at column 15, is
+given in the following table (ns). The window runs from the wordline's
+50 % to sae's 50 %, the development time to a 100 mV split, and the read
+margin is their difference. The gap runs from a written row's wordline
+falling to precharge coming on, and the lead from the last address buffer
+output to wlen_i (DR5).
 
-The ngspice time of each run in the same sign-off run, with eight runs
+| corner | t_access | window | development | read margin | gap | lead |
+|---|---|---|---|---|---|---|
+| tt | 3.567 | 1.604 | 0.058 | 1.547 | 1.489 | 0.463 |
+| ss_cold | 4.404 | 0.994 | 0.148 | 0.847 | 0.804 | 0.762 |
+| ff_hot | 3.311 | 1.856 | 0.019 | 1.838 | 1.738 | 0.361 |
+| sf_hot | 3.832 | 1.381 | 0.052 | 1.331 | 1.221 | 0.584 |
+| fs_cold | 3.830 | 1.336 | 0.132 | 1.205 | 1.280 | 0.608 |
+| tt, 1.5 V, 0 C | 4.256 | 0.963 | 0.141 | 0.823 | 0.880 | 0.829 |
+| ss_cold, 1.5 V, 0 C | 4.896 | 0.595 | 0.202 | 0.394 | 0.382 | 1.008 |
+
+The bitlines still part fully before sae at the five corners, so
+bl_split_mv stays near VDD. The column bench therefore prints the split
+0.3 ns after the wordline's 50 % (split_300ps_mv), which follows the cell
+current and the sense amplifier's input. In the 30 mismatch samples it
+ran from 233.7 to 443.1 mV at ss_cold (mean 341.1, sigma 53.6), from
+306.2 to 541.7 mV at fs_cold and from 576.8 to 868.4 mV at sf_hot, with
+every read right. Unselected wordlines stayed under 22 mV at every corner.
+
+The power figure splits into 0.397 mW of the controller and 0.509 mW of
+the core, and the standby figure into 0.56 uA and 13.26 uA. Both rose from
+the first landing (0.670 mW and 13.83 uA) because the kit cells now carry
+their extracted junctions and wiring and the wire loads follow the drawn
+column (25.5 fF a wordline and 111 fF on sae across the fifteen schematic
+columns, against 8 fF before).
+
+The crossings of the ranges (ss at 1.98 V and -40 C, ss at 1.62 V and
+125 C, ff at 1.62 V and 125 C, wire loads against the transistors) were
+run once outside CI, as recorded in doc/crossings.rst. Every block worked
+and every row was met there; the slowest read was 4.37 ns.
+
+The ngspice time of each bench in the same sign-off run, with eight runs
 side by side on eight cores, is given in the following table.
-tcl/bench_times.tcl sums the time of every bench from a finished run.
+tcl/bench_times.tcl sums it from a finished run. The step settings of the
+decks were chosen against a 10 ps reference (doc/notes/step_settings.md).
 
-| bench | runs | minutes a run |
-|---|---|---|
-| pattern | 9 | 31.4 to 34.1 at the five corners, 29.1 to 30.3 at the four 1.5 V points |
-| access | 5 | 11.8 to 14.2 (14.2 at ss_cold) |
-| power | 1 | 8.9 |
-| standby | 1 | 9.5 |
-| column | 95 | 23.5 minutes in all |
-| snm | 310 | 19.6 minutes in all |
+| bench | runs | minutes in all | step |
+|---|---|---|---|
+| pattern | 9 | 81.8 (8.4 to 10.0 a run) | 100 ps |
+| access | 9 | 59.8 (6.3 to 7.1 a run) | 20 ps |
+| column | 95 | 49.2 | 20 ps |
+| snm | 310 | 10.8 | DC |
+| power | 1 | 3.5 | 50 ps |
+| standby | 1 | 2.2 | 100 ps |
+| write | 10 | 0.1 | DC |
 
-The whole CI run took 63 minutes of wall time. The write bench printed no
-ngspice time in that run, so tcl/bench_times.tcl stopped with an error and
-`make test` failed at that step; the write deck now prints its run
-statistics (ten runs, 0.1 minutes in all, in a run of that bench alone).
+The whole CI run took 27 minutes of wall time, against 63 minutes for the
+first landing; the holsram16_column configuration (DRC, LVS, extraction,
+five column runs and the layout fault) took about one minute of it.
 
 ## 3 Blocks
 
@@ -121,11 +167,32 @@ each size beside its device. The table below lists them.
 | holsram16_senseamp | PMOS isolation, latch of 2/0.5 um NMOS and 1/0.5 um PMOS with a 4 um tail, dout latch whose set and reset are gated by sae |
 | holsram16_predec | static 2-to-4 of NAND3 and inverters, enabled by wlen |
 | holsram16_wldrv | NAND2 and an inverter of 1 um / 2 um into 32 access gates |
-| holsram16_colsch, holsram16_column | 16 cells, precharge, write driver and sense amplifier; column 15 is holsram16_column, which wraps the schematic until it is drawn |
-| holsram16_core | kit buffers for the controls (wlen and wden through three delay cells), decoder, 16 columns and estimated wire loads |
+| holsram16_colsch, holsram16_column | 16 cells, precharge, write driver and sense amplifier; holsram16_column is column 15, drawn, and its schematic wraps holsram16_colsch for LVS |
+| holsram16_core | kit buffers for the controls (wlen and wden through clkdlybuf4s50_1 and dlymetal6s2s_1), decoder, 16 columns and the wire loads of the fifteen schematic columns, taken from the drawn one |
 | holsram16_ctrl | rtl/holsram16_ctrl.sv, synthesised by Yosys to 44 sky130_fd_sc_hd cells |
 
-## 4 Sign-off and commands
+## 4 Drawn column
+
+Column 15 is drawn by layout/holsram16_column.tcl and
+layout/holsram16_periph.tcl, short Magic scripts on the kit's device
+generators (`make layout` writes build/layout/holsram16_column.gds). Its
+floorplan is given in layout/FLOORPLAN.md, and its layout is shown below
+(doc/column_layout.png, made by `make plots` from the GDS of commit
+d4f2fca, precharge on the left, sense amplifier on the right).
+
+![drawn column](doc/column_layout.png)
+
+The column is 6.30 um wide and 53.9 um tall (339.54 um2 by signoff's
+holsram16_column.area_um2). A cell is 6.30 um by 1.30 um (8.19 um2). Odd
+rows are mirrored, so two neighbouring rows share their VSS and VDD
+contacts on one edge and their BL and BLB contacts on the other.
+Wordlines run in metal1 across the column, with poly only inside a cell.
+BL and BLB are mirror images on metal2 with equal neighbours down to the
+sense amplifier, whose latch pairs sit side by side in one orientation
+between dummies. Tap rows at both ends of the array and in each periphery
+block keep every device within about 11 um of a tap.
+
+## 5 Sign-off and commands
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). It judges every row of the specification from the
@@ -139,27 +206,35 @@ typical corner with the controller in d_cosim, is run by
     make pattern
 
 and the tests (unit tests, then `signoff run` on every configuration in
-signoff/, then the open items) by
+signoff/, then the bench times and the open items) by
 
     make test
 
 Both first run `make setup`, which installs Tcl where it is missing and
-stops on a missing machine tool (signoff, ngspice, Icarus, Yosys), and then
-build what they need from source (Yosys synthesis of the controller, its
-netlist as kit cells, the Icarus image for d_cosim). `.ci/run` installs the
-system packages that they call and runs `make test`.
+stops on a missing machine tool (signoff, ngspice, Icarus, Yosys, Magic),
+and then build what they need from source (Yosys synthesis of the
+controller, its netlist as kit cells, the Icarus image for d_cosim, the
+drawn column's GDS). `.ci/run` installs the system packages that they call
+and runs `make test`.
 
-## 5 Layout of the repository
+signoff/holsram16.toml judges every row of the specification, and
+signoff/holsram16_column.toml judges the drawn column alone (DRC, LVS,
+extraction, its column row and the layout fault). Two further targets run
+outside CI: `make crossings` runs the block benches at the crossings of the
+ranges (doc/crossings.rst), and `make plots` redraws the layout picture.
+
+## 6 Layout of the repository
 
 The sources are organised as in the following table.
 
 | folder | content |
 |---|---|
 | spice/ | one hand-written subcircuit a block; holsram16_core.sp is typed out by tcl/gen_core.tcl |
+| layout/ | Magic scripts of the drawn column and its floorplan |
 | rtl/ | the access controller and the d_cosim pattern driver |
 | synth/, mk/ | Yosys script and make rules of the controller |
-| tcl/ | margin extractor, snm bench, netlist and stimulus generators |
+| tcl/ | margin extractor, snm bench, netlist and stimulus generators, bench times, crossing summary |
 | benches/ | ngspice decks of the benches; *_stimulus.sp and core_initial.sp are generated |
-| signoff/ | sign-off configuration, its copy of the locked limits, open items |
-| tests/ | unit tests of the margin extractor, their inputs, planted faults |
-| doc/ | review table and design notes |
+| signoff/ | sign-off configurations of the macro and the drawn column, the copy of the locked limits, open items |
+| tests/ | unit tests of the margin extractor, the pattern driver and the model check, their inputs, planted faults |
+| doc/ | review table, crossing runs, design notes, layout picture and its script |
