@@ -84,6 +84,8 @@ proc periphery_rail {kind width y} {
     periphery_paint viali 0.42 [expr {$y - 0.085}] [expr {$width - 0.42}] \
         [expr {$y + 0.085}]
     periphery_paint metal1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+    periphery_pin [expr {$kind eq "psd" ? "VSS" : "VDD"}] metal1 \
+        0 [expr {$y - 0.24}] 0.48 [expr {$y + 0.24}]
 }
 
 # each block is drawn in its own cell, in um, and the caller's cell and
@@ -173,7 +175,6 @@ proc holsram16_precharge {width x_bl x_blb} {
     periphery_paint metal1 [expr {$middle - 0.145}] [expr {$bottom + 0.705}] \
         [expr {$middle + 0.145}] [expr {$gate + 0.115}]
     periphery_control PRE_B $middle $gate $width
-    periphery_pin VDD metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
     periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
@@ -225,7 +226,6 @@ proc holsram16_writedrv {width x_bl x_blb} {
     periphery_paint metal1 [expr {$middle - 0.645}] [expr {$enable - 0.115}] \
         [expr {$middle + 0.645}] [expr {$enable + 0.115}]
     periphery_control WDEN $middle $enable $width
-    periphery_pin VSS metal1 0 [expr {$rail - 0.24}] 0.48 [expr {$rail + 0.24}]
     periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
@@ -455,10 +455,6 @@ proc holsram16_senseamp {width x_bl x_blb} {
     # both SAE lines joined beside BLB
     periphery_along metal3 [expr {$middle + 2.4}] 12.31 22.585 0.15
 
-    periphery_pin VDD metal1 0 20.31 0.48 20.79
-    periphery_pin VDD metal1 0 6.31 0.48 6.79
-    periphery_pin VSS metal1 0 11.66 0.48 12.14
-    periphery_pin VSS metal1 0 0.36 0.48 0.84
     periphery_end $state $width $top
     return [lindex [info level 0] 0]
 }
