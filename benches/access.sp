@@ -38,7 +38,10 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * start state: every cell and dout latch at 0
 .include core_initial.sp
 
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(xcore.wlen_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)

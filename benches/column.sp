@@ -2,7 +2,10 @@ holsram16 column bench: far cell read after the opposite value, core read timing
 * ============================================================================
 * column.sp: one column with the core's wordline and sae paths
 * ============================================================================
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 * holsram16_column and its cells come from the sign-off cell list; the
 * decoder blocks are included too, for a configuration that lists the
 * column alone

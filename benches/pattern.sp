@@ -71,7 +71,10 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 
 * 64 accesses from 8.75 ns; the last check is made at 647.5 ns
 * Only the count is kept: the whole core saved over 0.67 us would fill memory.
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .save v(bits_ok0) v(bits_ok1) v(bits_ok2) v(bits_ok3) v(bits_ok4)
 + v(bits_ok5) v(bits_ok6) v(bits_ok7) v(bits_ok8) v(bits_ok9)
 * 100 ps steps: bits_ok is the same as with 10 ps at tt and ss_cold, in a

@@ -38,7 +38,10 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * start state: every cell and dout latch at 0
 .include core_initial.sp
 
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 save v(clk) i(vddc) i(vddm) v(xcore.pre_b_i) v(xcore.wl5) v(xcore.wl10)
 tran 100p 99.01n 0 100p

@@ -25,10 +25,12 @@ set supplies {1.62 1.98}
 set temperatures {-40 125}
 set blocks   {capture column path}
 
-# Two block runs at a time (about 0.75 GB each), then the macro run alone
-# (about 2.6 GB), so that the bench holds no more memory than a whole-core
-# deck and sign-off's job count, set by memory, holds for it too.
-set jobs 2
+# Three block runs at a time (about 0.82 GB each), then the macro run alone
+# (about 2.9 GB), so that the bench holds no more memory than a whole-core
+# deck and sign-off's job count, set by memory, holds for it too. The
+# planted sense fault reruns this bench alone at ss_cold, on an otherwise
+# idle machine.
+set jobs 3
 
 # MODEL_BENCH_STEP sets every deck's print step and step limit, for the
 # comparisons that chose each deck's own

@@ -92,7 +92,10 @@ Cld13  d_q13  VSS 2f
 Cld14  d_q14  VSS 2f
 Cld15  d_q15  VSS 2f
 
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 set num_threads=1
 save v(clk) v(temp_probe) v(vdd) v(pre_b) v(wlen) v(sae) v(wden) v(ready)

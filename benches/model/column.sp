@@ -186,7 +186,10 @@ Ctpin  TDOUT  VSS  2f
 Ctwire TDOUT  VSS  10f
 
 * ---------------------------------------------------------------- analysis
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 set num_threads=1
 save v(clk) v(temp_probe) v(vdd) v(wl15) v(sae) v(bl) v(blb) v(tbl) v(tblb)

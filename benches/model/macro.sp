@@ -91,19 +91,11 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 .include ../dout_load.sp
 .include ../core_initial.sp
 
-* The dout latches are also held for the operating point: from the
-* nodesets alone some came up at 1, and the first read did not move them.
-.ic v(xcore.xcol0.xsa.q)=0 v(xcore.xcol0.xsa.qb)={vdd} v(xcore.xcol1.xsa.q)=0 v(xcore.xcol1.xsa.qb)={vdd}
-.ic v(xcore.xcol2.xsa.q)=0 v(xcore.xcol2.xsa.qb)={vdd} v(xcore.xcol3.xsa.q)=0 v(xcore.xcol3.xsa.qb)={vdd}
-.ic v(xcore.xcol4.xsa.q)=0 v(xcore.xcol4.xsa.qb)={vdd} v(xcore.xcol5.xsa.q)=0 v(xcore.xcol5.xsa.qb)={vdd}
-.ic v(xcore.xcol6.xsa.q)=0 v(xcore.xcol6.xsa.qb)={vdd} v(xcore.xcol7.xsa.q)=0 v(xcore.xcol7.xsa.qb)={vdd}
-.ic v(xcore.xcol8.xsa.q)=0 v(xcore.xcol8.xsa.qb)={vdd} v(xcore.xcol9.xsa.q)=0 v(xcore.xcol9.xsa.qb)={vdd}
-.ic v(xcore.xcol10.xsa.q)=0 v(xcore.xcol10.xsa.qb)={vdd} v(xcore.xcol11.xsa.q)=0 v(xcore.xcol11.xsa.qb)={vdd}
-.ic v(xcore.xcol12.xsa.q)=0 v(xcore.xcol12.xsa.qb)={vdd} v(xcore.xcol13.xsa.q)=0 v(xcore.xcol13.xsa.qb)={vdd}
-.ic v(xcore.xcol14.xsa.q)=0 v(xcore.xcol14.xsa.qb)={vdd} v(xcore.xcol15.xcol_xsa_q)=0 v(xcore.xcol15.xcol_xsa_qb)={vdd}
-
 * ---------------------------------------------------------------- analysis
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 set num_threads=1
 save v(clk) v(temp_probe) v(vddm)

@@ -152,7 +152,10 @@ Cld14  d_q14  VSS 2f
 Cld15  d_q15  VSS 2f
 
 * ---------------------------------------------------------------- analysis
-.option klu
+* bypass=1: a device whose terminal voltages moved less than the tolerances
+* since its last evaluation keeps it; every printed figure stays within the
+* bounds of the step comparisons (doc/notes/step_settings.md)
+.option klu bypass=1
 .control
 set num_threads=1
 save v(clk) v(temp_probe) v(vdd) v(wl15) v(sae_i)

@@ -134,3 +134,44 @@ fifteen runs at 19.5 ps, the same model and transistor access times
 (4.403 and 4.3995 ns), 100 to 113 s a capture deck, 13.5 minutes of
 ngspice time and 4 minutes 50 s of wall time, against 19.0 and 6 minutes
 36 s.
+
+## Device bypass (ngspice's bypass=1)
+
+With `.option bypass=1` a device whose terminal voltages have moved less
+than the tolerances since its last evaluation keeps that evaluation; in a
+core where one row of 16 moves at a time most devices qualify. Each
+transient deck of the macro (access, pattern, power, standby, column and
+the model bench's four) was run with and without it, by `signoff sim` at
+the points below or by ngspice on signoff's own decks. Every printed figure
+stayed within the bounds above:
+
+| deck | point | figure | without | with |
+|---|---|---|---|---|
+| access | tt | t_access_ns | 3.5636 | 3.5634 |
+| access | tt | read_margin_ns | 1.5431 | 1.54305 |
+| access | tt | t_window_ns, t_wl_pre_ns, t_wlen_lead_ns | 1.5998, 1.48742, 0.46222 | 1.59978, 1.48744, 0.4622 |
+| access | tt | bl_split_mv, wl_glitch_mv | 1771.5, 15.50 | 1772.8, 15.52 |
+| access | tt, 1.5 V, 0 C | t_access_ns, read_margin_ns | 4.2508, 0.81615 | 4.2503, 0.8159 |
+| access | tt, 1.5 V, 0 C | t_wl_pre_ns, t_wlen_lead_ns, t_develop_ns | 0.88069, 0.82851, 0.141 | 0.88044, 0.82888, 0.1412 |
+| column | tt | split_300ps_mv, t_window_ns, t_sense_ns | 1045.5, 1.6097, 0.38711 | 1044.2, 1.6099, 0.38682 |
+| column | ss_cold | split_300ps_mv, t_window_ns, t_sense_ns | 419.93, 1.0162, 0.748 | 419.43, 1.016, 0.7476 |
+| power | tt | power_mw | 0.96955 | 0.96866 (-0.09 %) |
+| model | tt | access_error_pct, develop_ns, precharge_ns | 2.49, 0.0697, 1.4411 | 2.488, 0.0698, 1.4416 |
+| model | ss_cold | access_error_pct, transistor_access_ns | 0.13, 4.399 (sign-off run on 7a6ed8c) | 0.125, 4.3993 |
+| capture | tt process, 1.62 V, -40 C | setup_ns, hold_ns | 0.84375, -0.22656 | 0.84375, -0.22656 |
+| pattern | tt, ss_cold | bits_ok | 512, 512 | 512, 512 |
+
+Read, hold and capture errors were 0 in every run, and the model's other
+table entries and its setup and hold did not move. The power and pattern
+runs with bypass also skipped ngspice's direct start of the operating point
+(noopiter), which at tt gave the same operating point to the last digit
+(doc/notes/nodeset_start_state.md); the figures of the pattern runs are
+counts.
+
+Side by side, on the same machine load: the capture deck at tt, 1.62 V,
+-40 C took 197 s against 237 s; the pattern deck run to 120 ns 220 s
+against 286 s; the column deck 67 s against 75 s at tt and 62 s against
+93 s at ss_cold; and the access deck's transient at tt spent 313 s in
+device evaluation against 538 s. Every transient deck of the macro runs
+with bypass=1; the cell benches (snm, write) are DC sweeps and keep
+ngspice's default.
