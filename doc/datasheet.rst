@@ -141,7 +141,7 @@ standby. A word never written since power-up reads as an unknown value.
 ========
 
 Every figure in sections 4 to 6 comes from the sign-off run that
-`.ci/run` made in a clean clone of commit 7a6ed8c on 2026-12-26
+`.ci/run` made in a clean clone of commit 274fed1 on 2026-12-26
 (`signoff run` on signoff/holsram16.toml), on transistors: the cells,
 decoder, precharge and fifteen columns from their schematics with
 estimated wire loads, column 15 from its extracted layout, and the
@@ -166,35 +166,35 @@ corner is given in the following table (ns).
      - Hold
      - Minimum clk period
    * - tt
-     - 3.564
+     - 3.563
      - 0.680
      - -0.180
-     - 1.441
+     - 1.442
    * - ss_cold
      - 4.399
      - 1.102
      - -0.297
-     - 2.161
+     - 2.162
    * - ff_hot
-     - 3.308
+     - 3.307
      - 0.469
      - -0.109
      - 1.030
    * - sf_hot
-     - 3.829
+     - 3.828
      - 0.844
      - -0.227
-     - 1.603
+     - 1.604
    * - fs_cold
-     - 3.827
+     - 3.826
      - 0.703
      - -0.133
-     - 1.519
+     - 1.520
 
 The read access must stay within 5 ns, and it does with 0.60 ns to spare
 at ss_cold, the slowest corner. At 1.5 V, outside the specified range,
-the same bench reads in 4.251 ns (tt, 0 C), 4.092 ns (tt, 70 C), 4.893
-ns (ss, 0 C) and 4.639 ns (ss, 70 C). The hold time is negative at every
+the same bench reads in 4.250 ns (tt, 0 C), 4.092 ns (tt, 70 C), 4.893
+ns (ss, 0 C) and 4.638 ns (ss, 70 C). The hold time is negative at every
 corner, so inputs driven by a flip-flop on the same clk edge are safe:
 the access bench moves address and we 50 ps and data 50 to 200 ps after
 E0 at every corner, and every address and data bit is captured right
@@ -287,10 +287,10 @@ from a written row's wordline falling to precharge coming on.
      - 0.382
 
 The bitlines part fully before sae at the five corners (smallest split
-at sae 1584.8 mV, sf_hot), so the column bench also prints the split
+at sae 1586.6 mV, sf_hot), so the column bench also prints the split
 0.3 ns after the wordline's 50 %. In 30 mismatch samples it ran from
-233.7 to 443.1 mV at ss_cold (sigma 54.6), 306.2 to 541.7 mV at fs_cold
-and 576.8 to 868.4 mV at sf_hot, with every read right. No unselected
+233.6 to 442.6 mV at ss_cold (sigma 54.5), 305.9 to 541.2 mV at fs_cold
+and 577.0 to 867.6 mV at sf_hot, with every read right. No unselected
 wordline rose above 22 mV.
 
 6 Standby current and power
@@ -311,14 +311,14 @@ as given in the following table.
      - Total
      - Limit
    * - Standby current (ff, 1.98 V, 125 C)
-     - 0.85 uA
-     - 13.26 uA
-     - 14.12 uA
+     - 0.86 uA
+     - 13.29 uA
+     - 14.15 uA
      - at most 30 uA
    * - Power (tt, 1.8 V, 27 C)
      - 0.458 mW
-     - 0.512 mW
-     - 0.970 mW
+     - 0.511 mW
+     - 0.969 mW
      - at most 1 mW
 
 The core's share holds the 256 cells, the sense amplifiers, the drivers

@@ -51,10 +51,9 @@ E0 that starts the access).
 ## 2 Results
 
 The figures below come from the sign-off run that `.ci/run` made in a clean
-clone of commit 7a6ed8c on 2026-12-26, with an empty HOME (`signoff run -j 7`
+clone of commit 274fed1 on 2026-12-26, with an empty HOME (`signoff run -j 7`
 on both configurations; verdicts SIGNOFF PASS for holsram16 and SIGNOFF PASS
-for holsram16_column; `make test` itself then stopped at the bench-time
-table, as described below). Column 15 is drawn and simulated from its
+for holsram16_column, 71 unit tests passed, and `make test` passed). Column 15 is drawn and simulated from its
 extraction (capacitance only) in every bench of the macro, with the other
 fifteen columns on the schematic and the wire loads taken from the drawn
 column. The cells, decoder and precharge run from their schematics, the
@@ -77,10 +76,10 @@ row with its limit, its worst figure and the corner where that occurs.
 | hold_snm (recorded) | none | 582.07 mV | lowest of ten points | schematic cell |
 | write_margin | at least 200 mV | 382.66 mV | fs_cold, 125 C | schematic cell |
 | read_access | at most 5 ns | 4.399 ns | ss_cold | column 15 extracted |
-| bitline_split | at least 100 mV | 1584.8 mV | sf_hot | column 15 extracted |
+| bitline_split | at least 100 mV | 1586.6 mV | sf_hot | column 15 extracted |
 | read_mismatch | 0 bits | 0 | ss_cold, sf_hot (30 samples each) | column 15 extracted |
-| standby_current | at most 30 uA | 14.12 uA | ff_hot | column 15 extracted |
-| power | at most 1 mW | 0.970 mW | tt | column 15 extracted |
+| standby_current | at most 30 uA | 14.15 uA | ff_hot | column 15 extracted |
+| power | at most 1 mW | 0.969 mW | tt | column 15 extracted |
 | model_access | at most 15 % | 2.49 % | tt | model against the macro, column 15 extracted |
 | logic_bench | 0 checks | 0 | Icarus | controller RTL in the model |
 | reset_unknown | 0 outputs | 0 | Icarus | controller RTL and routed netlist |
@@ -110,41 +109,47 @@ sequence, their difference, and the macro's setup and hold time.
 
 | corner | model | transistors | error % | setup | hold |
 |---|---|---|---|---|---|
-| tt | 3.645 | 3.564 | 2.49 | 0.680 | -0.180 |
-| ss_cold | 4.403 | 4.399 | 0.13 | 1.102 | -0.297 |
-| ff_hot | 3.307 | 3.309 | 0.38 | 0.469 | -0.109 |
-| sf_hot | 3.832 | 3.828 | 0.10 | 0.844 | -0.227 |
-| fs_cold | 3.833 | 3.832 | 0.54 | 0.703 | -0.133 |
+| tt | 3.6450 | 3.5645 | 2.487 | 0.680 | -0.180 |
+| ss_cold | 4.4030 | 4.3993 | 0.125 | 1.102 | -0.297 |
+| ff_hot | 3.3070 | 3.3084 | 0.380 | 0.469 | -0.109 |
+| sf_hot | 3.8320 | 3.8283 | 0.105 | 0.844 | -0.227 |
+| fs_cold | 3.8330 | 3.8318 | 0.545 | 0.703 | -0.133 |
 
 The ngspice time of each bench in the same sign-off run, with seven runs
-side by side on eight cores, is given in the following table (the flow and
-logic benches give their own wall time). tcl/bench_times.tcl sums it from a
-finished run; in that run it stopped at the flow bench, which runs no
-ngspice, and the table below is its output after the fix that reads the
-flow's own wall time, run on the same folder.
+side by side on eight cores (and three block decks at a time inside the
+model bench), is given in the following table, as tcl/bench_times.tcl
+printed it at the end of `make test` (the flow and logic benches give their
+own wall time).
 
 | bench | runs | sessions | minutes in all |
 |---|---|---|---|
-| pattern | 9 | 9 | 98.8 |
-| model | 5 | 65 | 98.3 |
-| access | 9 | 9 | 76.4 |
-| column | 95 | 95 | 51.1 |
-| snm | 310 | 620 | 12.6 |
-| power | 1 | 1 | 5.1 |
-| standby | 1 | 1 | 2.9 |
-| flow | 1 | 1 | 1.5 |
+| model | 5 | 65 | 118.9 |
+| pattern | 9 | 9 | 115.9 |
+| access | 9 | 9 | 73.3 |
+| column | 95 | 95 | 54.4 |
+| snm | 310 | 620 | 13.6 |
+| power | 1 | 1 | 4.7 |
+| standby | 1 | 1 | 2.7 |
+| flow | 1 | 1 | 1.9 |
 | logic | 1 | 1 | 0.0 |
 | write | 10 | 10 | 0.1 |
-| total | | | 346.8 |
+| total | | | 385.4 |
 
-The whole CI run took 55 minutes of wall time, over the 40 minutes that
-the project allows itself: 44.6 minutes of sign-off rows, 9.0 minutes of
-planted faults (the sense-amplifier fault reruns the model bench at
-ss_cold) and the builds and unit tests. The model bench (five corners,
-each 16 block runs and one whole-macro run) added 98 minutes of ngspice
-time, and the rows of the 1.5 V points and the fs_cold mismatch samples,
-which signoff schedules last, leave a tail of about seven minutes. The CI
-time is not yet within its limit.
+The whole CI run took 56 minutes of wall time on this machine (eight cores
+of an AMD EPYC at 2.45 GHz, 24 GiB), over the 40 minutes that the project
+allows itself: 46.3 minutes of sign-off rows, 6.9 minutes of planted faults
+(the sense-amplifier fault reruns the model bench at ss_cold) and the
+builds and unit tests. Its decks changed in two ways in 274fed1, each
+compared figure by figure in doc/notes/step_settings.md and
+doc/notes/nodeset_start_state.md: the whole-core decks start from a
+conductance on each cell in place of 544 nodesets, which cut their
+operating point from 150 to 300 s to 11 to 61 s a run (259 s for the access
+deck at fs_cold), and every transient deck runs with ngspice's device
+bypass. On this machine the access deck at tt took 526 s against 1014 s
+before these changes, the power deck 263 s against 743 s and the standby
+deck 167 s against 370 s with bypass alone (each beside three to seven
+other runs). The CI of 7a6ed8c took 55 minutes on another machine; it was
+not run on this one. The CI time is not yet within its limit.
 
 ## 3 Blocks
 

@@ -21,3 +21,12 @@ flow landed.
   reads the flow script's flow_wall_time_s (51c9433 and after), checked on
   that run's folder. That run took 55 minutes of wall time, against the
   project's 40, and the CI time is not yet within it.
+- 274fed1 (whole-core decks held by conductances in place of nodesets,
+  device bypass, three model block decks at a time), on another machine
+  (eight cores of an AMD EPYC at 2.45 GHz): SIGNOFF PASS on both
+  configurations, `make test` passed, 56 minutes of wall time (46.3 of
+  sign-off rows, 6.9 of planted faults). Single runs here took longer than
+  the costs recorded before (the access deck of 84928bd took 1014 s at tt
+  beside three other runs; step_settings.md records 338 s for the access
+  deck of its day at tt), so the two CI times do not compare directly. The
+  CI time is still over the 40 minutes.

@@ -73,3 +73,15 @@ The same holding with a 1 kohm switch in place of the B-source gave the
 same states, and at fs_cold the access deck's operating point then came
 only from ngspice's transient fallback; holding QB too, or raising itl1 to
 400, did not make the direct start converge there.
+
+## In the sign-off run
+
+In the sign-off run on 274fed1 (`.ci/run`, clean clone) against the one on
+7a6ed8c, both with every row passing: read access 3.5634, 4.3992, 3.3073,
+3.8283 and 3.8263 ns at tt, ss_cold, ff_hot, sf_hot and fs_cold against
+3.564, 4.399, 3.308, 3.829 and 3.827; read margin 0.839 and 0.385 ns
+(ss_cold, and ss at 1.5 V, 0 C) as before; setup and hold unchanged at every
+corner; smallest bitline split at sae 1586.6 mV against 1584.8; standby
+14.15 uA against 14.12; power 0.969 mW against 0.970; and every read,
+hold, capture and pattern count as before. The differences are those of
+the device bypass that came in the same commit (doc/notes/step_settings.md).
