@@ -175,3 +175,11 @@ against 286 s; the column deck 67 s against 75 s at tt and 62 s against
 device evaluation against 538 s. Every transient deck of the macro runs
 with bypass=1; the cell benches (snm, write) are DC sweeps and keep
 ngspice's default.
+
+With bypass and the start-state conductances (274fed1) the pattern deck
+was also run at a 200 ps step, by ngspice on the decks of that commit's
+sign-off run, four runs side by side: bits_ok 512 at tt and ss_cold at both
+steps, 625 s against 662 s at tt and 583 s against 613 s at ss_cold. The
+deck stays at 100 ps: the clock's and the controller's edges, not the step
+limit, set most of its time points, and 5 % does not pay for a coarser
+step.
