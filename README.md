@@ -142,10 +142,10 @@ allows itself: 46.3 minutes of sign-off rows, 6.9 minutes of planted faults
 builds and unit tests. Its decks changed in two ways in 274fed1, each
 compared figure by figure in doc/notes/step_settings.md and
 doc/notes/nodeset_start_state.md: the whole-core decks start from a
-conductance on each cell in place of 544 nodesets, which cut their
-operating point from 150 to 300 s to 11 to 61 s a run (259 s for the access
-deck at fs_cold), and every transient deck runs with ngspice's device
-bypass. On this machine the access deck at tt took 526 s against 1014 s
+conductance on each cell in place of 544 nodesets, which cut the start of
+a run (set-up, operating point and first 100 ps) from 150 to 300 s to 11
+to 61 s (259 s for the access deck at fs_cold), and every transient deck
+runs with ngspice's device bypass. On this machine the access deck at tt took 526 s against 1014 s
 before these changes, the power deck 263 s against 743 s and the standby
 deck 167 s against 370 s with bypass alone (each beside three to seven
 other runs). The CI of 7a6ed8c took 55 minutes on another machine; it was
