@@ -25,8 +25,8 @@ set supplies {1.62 1.98}
 set temperatures {-40 125}
 set blocks   {capture column path}
 
-# Three block runs at a time (about 0.82 GB each), then the macro run alone
-# (about 2.9 GB), so that the bench holds no more memory than a whole-core
+# Three block runs at a time (0.6 to 1.0 GB each), then the macro run alone
+# (2.9 GB), so that the bench holds no more memory than a whole-core
 # deck and sign-off's job count, set by memory, holds for it too. The
 # planted sense fault reruns this bench alone at ss_cold, on an otherwise
 # idle machine.
