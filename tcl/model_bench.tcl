@@ -26,10 +26,9 @@ set temperatures {-40 125}
 set blocks   {capture column path}
 
 # Three block runs at a time (0.6 to 1.0 GB each), then the macro run alone
-# (2.9 GB), so that the bench holds no more memory than a whole-core
-# deck and sign-off's job count, set by memory, holds for it too. The
-# planted sense fault reruns this bench alone at ss_cold, on an otherwise
-# idle machine.
+# (2.9 GB), so that the bench holds no more than the 3.3 GB a job on which
+# the Makefile's job count is based. The planted sense fault reruns this
+# bench alone at ss_cold, on an otherwise idle machine.
 set jobs 3
 
 # MODEL_BENCH_STEP sets every deck's print step and step limit, for the
