@@ -149,7 +149,11 @@ runs with ngspice's device bypass. On this machine the access deck at tt took 52
 before these changes, the power deck 263 s against 743 s and the standby
 deck 167 s against 370 s with bypass alone (each beside three to seven
 other runs). The CI of 7a6ed8c took 55 minutes on another machine; it was
-not run on this one. The CI time is not yet within its limit.
+not run on this one. A second `.ci/run`, on a clean clone of d75135e
+(documentation only after 274fed1), passed with every row's figure the
+same, in 61 minutes (50.2 of sign-off rows, 8.4 of planted faults, 421.0
+minutes of ngspice time): the wall time on this machine varies by about
+ten per cent from run to run. The CI time is not yet within its limit.
 
 ## 3 Blocks
 

@@ -30,3 +30,6 @@ flow landed.
   beside three other runs; step_settings.md records 338 s for the access
   deck of its day at tt), so the two CI times do not compare directly. The
   CI time is still over the 40 minutes.
+- d75135e (documentation only after 274fed1): SIGNOFF PASS on both
+  configurations, `make test` passed, every row's figure as on 274fed1,
+  61 minutes of wall time (50.2 of sign-off rows, 8.4 of planted faults).
