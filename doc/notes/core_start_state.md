@@ -23,3 +23,8 @@ point and passed the reset phase at tt (122 s), at ss_cold (132 s) and at
 tt, 1.5 V, 0 C (221 s, after gmin stepping). Every row that the access and
 pattern benches read is written first, so the start state does not enter
 their figures.
+
+Later: the nodesets held that state only where the direct operating point
+converged, and cost minutes a run; since 274fed1 a 1 mS conductance on each
+cell's and dout latch's Q, gone after 20 ps, sets it instead
+(nodeset_start_state.md).

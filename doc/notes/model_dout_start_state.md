@@ -20,3 +20,7 @@ deck 3.569 ns at tt and 4.403 ns at ss_cold for the first read. Both decks
 also count a dout or cell that has not left its old value before the read
 or write as an error, and the bench stops on it rather than print a
 stretched figure.
+
+Later: since 274fed1 the macro deck's dout latches are held by the
+conductances of benches/core_initial.sp, and its `.ic` is gone
+(nodeset_start_state.md); the column deck keeps its `.ic` and nodesets.
