@@ -194,9 +194,15 @@ module holsram16_core #(
   logic    ce_late       = 1'b0;
   logic    write_access  = 1'b0;
 
-  // a change inside [E0 - setup, E0 + hold] of the last capture
+  // a change inside (E0 - setup, E0 + max(hold, 0)] of the last capture
+  // A negative hold still ends the window at E0: the flip-flops have taken
+  // the old value, which a later change must not replace.
   function automatic bit late(input realtime changed);
-    return changed > captured - delay(SETUP) && changed <= captured + delay(HOLD);
+    return changed > captured - delay(SETUP) && changed <= captured + max_hold();
+  endfunction
+
+  function automatic real max_hold();
+    return delay(HOLD) > 0.0 ? delay(HOLD) : 0.0;
   endfunction
 
   always @(posedge clk)

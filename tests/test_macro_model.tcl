@@ -46,6 +46,8 @@ set cases {
     hold_din_outside   tt {+change=din +on=write +at=0.08}    3c5a
     hold_ce_inside     tt {+change=ce +on=read +at=0.03}      xxxx
     hold_ce_outside    tt {+change=ce +on=read +at=0.08}      3c5a
+    hold_negative_edge tt {+holsram16_table=tests/cases/macro_model_negative_hold.tab +change=din +on=write +at=-0.05} xxxx
+    hold_negative_late tt {+holsram16_table=tests/cases/macro_model_negative_hold.tab +change=din +on=write +at=0.03}  3c5a
     period_read_short  tt {+period=0.45}                      xxxx
     period_read_long   tt {+period=0.8}                       {3c5a 2.300}
     period_write_short tt {+write_period=0.7}                 xxxx
