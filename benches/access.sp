@@ -44,7 +44,7 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 .option klu bypass=1
 .control
 save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
-+ v(xcore.wlen_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)
++ v(xcore.wlen_i) v(xcore.wden_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5)
@@ -190,6 +190,23 @@ while k lt accesses
 end
 let t_wl_pre_ns = gap*1e9
 
+* writes: the written row's wordline 50 % fall to wden_i 50 % fall
+let lead = 1
+let k = 0
+while k lt accesses
+  let word = word{$&k}
+  if word lt 0
+    let row = row{$&k}
+    let start = first_e0 + k*period
+    meas tran closed when v(xcore.wl$&row)=$&half fall=1 td=$&start
+    meas tran released when v(xcore.wden_i)=$&half fall=1 td=$&start
+    let this = released - closed
+    let lead = this lt lead ? this : lead
+  end
+  let k = k + 1
+end
+let t_wl_wden_ns = lead*1e9
+
 * wlen_i 50 % rise after the last address buffer output that moves
 let lead = 1
 let k = 1
@@ -216,7 +233,7 @@ end
 let t_wlen_lead_ns = lead*1e9
 
 print t_access_ns bl_split_mv wl_glitch_mv read_errors hold_errors capture_errors
-print t_window_ns t_develop_ns read_margin_ns t_wl_pre_ns t_wlen_lead_ns
+print t_window_ns t_develop_ns read_margin_ns t_wl_pre_ns t_wl_wden_ns t_wlen_lead_ns
 
 * waveforms for the datasheet's read plot, left in the run folder
 wrdata read_wave.txt v(clk) v(xcore.wl15) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(dout0)
