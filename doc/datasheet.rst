@@ -121,10 +121,10 @@ table below. All controls change only on clk edges, from flip-flops.
      - address and data latched, precharge off, wlen and wden high
    * - E1 (2.5 ns)
      - sae high (latch fires, dout loads), wlen low
-     - none
+     - wlen low
    * - E2 (5.0 ns)
      - none
-     - wlen and wden low
+     - wden low
    * - E3 (7.5 ns)
      - precharge on, sae low
      - precharge on
@@ -132,7 +132,9 @@ table below. All controls change only on clk edges, from flip-flops.
      - next access
      - next access
 
-Precharge and wordline never overlap. The sense amplifier's latch meets
+Precharge and wordline never overlap, and a written row closes a phase
+before wden falls, so no open row meets an undriven bitline. The sense
+amplifier's latch meets
 the bitlines again only under precharge. With the clock stopped and every
 control idle (precharge on, wordlines, sae and wden low) the macro is in
 standby. A word never written since power-up reads as an unknown value.
@@ -156,6 +158,8 @@ model's three windows at that point, taken from the model bench's
 figures: the precharge time, the development time plus clk_wl less
 clk_sae (the read window), and half the write time. The timing at each
 corner is given in the following table (ns).
+
+.. timing table: placeholder
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +194,8 @@ corner is given in the following table (ns).
      - 0.703
      - -0.133
      - 1.520
+
+.. end of timing table
 
 The read access must stay within 5 ns, and it does with 0.60 ns to spare
 at ss_cold, the slowest corner. At 1.5 V, outside the specified range,

@@ -44,8 +44,8 @@ E0 that starts the access).
 | edge | read | write |
 |---|---|---|
 | E0 (0 ns) | address latched, precharge off, wlen high | address and data latched, precharge off, wlen and wden high |
-| E1 (2.5 ns) | sae high, wlen low | |
-| E2 (5.0 ns) | | wlen and wden low |
+| E1 (2.5 ns) | sae high, wlen low | wlen low |
+| E2 (5.0 ns) | | wden low |
 | E3 (7.5 ns) | precharge on, sae low | precharge on |
 
 ## 2 Results
@@ -107,6 +107,8 @@ The model bench's figures at each corner are given in the following table
 (ns and %): the model's and the transistors' access time on the same
 sequence, their difference, and the macro's setup and hold time.
 
+<!-- model table: placeholder -->
+
 | corner | model | transistors | error % | setup | hold |
 |---|---|---|---|---|---|
 | tt | 3.6450 | 3.5645 | 2.487 | 0.680 | -0.180 |
@@ -114,6 +116,8 @@ sequence, their difference, and the macro's setup and hold time.
 | ff_hot | 3.3070 | 3.3084 | 0.380 | 0.469 | -0.109 |
 | sf_hot | 3.8320 | 3.8283 | 0.105 | 0.844 | -0.227 |
 | fs_cold | 3.8330 | 3.8318 | 0.545 | 0.703 | -0.133 |
+
+<!-- end of model table -->
 
 The ngspice time of each bench in the same sign-off run, with seven runs
 side by side on eight cores (and three block decks at a time inside the
