@@ -236,8 +236,9 @@ proc holsram16_writedrv {width x_bl x_blb} {
 # two bands of gate columns (a PMOS and an NMOS in each, their gates joined
 # in local interconnect between the rows). Every gate contact is in local
 # interconnect only, so that metal1 drains pass beside it.
-# The latch pairs sit side by side in the same orientation between
-# dummies (PMOS tied to VDD, NMOS to VSS), each row alike in both pairs.
+# The latch pairs and the tail are mirrored about the centre line, each
+# pair about its shared source strip, between dummies (PMOS tied to VDD,
+# NMOS to VSS).
 # The VDD rails (y 6.55, 20.55) and the VSS rails (y 0.6, 11.9) are
 # joined by the column's power straps.
 proc holsram16_senseamp {width x_bl x_blb} {
@@ -368,44 +369,44 @@ proc holsram16_senseamp {width x_bl x_blb} {
             [expr {$middle + $landing}] 6.55 0.1
         periphery_along metal2 [expr {$middle + $landing}] 6.55 2.6 0.1
         # SA, SAB from the latch
-        periphery_along metal2 [expr {$middle + $side * 0.675}] 9.3 21.35 0.1
-        periphery_across metal2 [expr {$middle + $side * 0.675}] \
+        periphery_along metal2 [expr {$middle + $side * 0.79}] 9.3 21.35 0.1
+        periphery_across metal2 [expr {$middle + $side * 0.79}] \
             [expr {$middle + $side * 2.2}] 9.3 0.13
     }
     # SAE to the set and reset gates
     periphery_across metal2 [expr {$middle - 1.2}] [expr {$middle + 1.2}] 8.8 0.13
     periphery_along metal2 $middle 8.8 12.475 0.1
 
-    # -- tail: two halves of 4.0 um, one under each latch NMOS, alike --
-    periphery_device n tail_a 2.0 0.15 [expr {$middle - 0.105}] 13.8 topc 0 viagate 0
-    periphery_device n tail_b 2.0 0.15 [expr {$middle + 1.245}] 13.8 topc 0 viagate 0
-    periphery_across locali [expr {$middle - 0.105}] [expr {$middle + 1.245}] 12.475 \
-        0.085
+    # -- tail: two halves of 2.0 um mirrored about one shared TAIL strip --
+    # No gate contacts from the generator: at 0.44 um apart their heads
+    # would break the poly spacing, so one poly bar joins both gates below.
+    foreach name {tail_a tail_b} side {-1 1} {
+        periphery_device n $name 2.0 0.15 [expr {$middle + $side * 0.22}] 13.8 \
+            topc 0 botc 0 viagate 0
+    }
+    periphery_paint poly [expr {$middle - 0.295}] 12.28 [expr {$middle + 0.295}] 12.70
+    periphery_centred $middle 12.475 {polycont 0.085 0.085 locali 0.165 0.085}
     periphery_contact $middle 12.475
     periphery_stack $middle 12.475
     periphery_paint metal3 0 12.31 $width 12.64
-    # sources beside the gate contacts, down to VSS
-    foreach strip {-0.325 1.025} outer {-0.725 0.6} {
-        periphery_across metal1 [expr {$middle + $strip}] [expr {$middle + $outer}] \
-            12.915 0.115
-        periphery_along metal1 [expr {$middle + $outer}] 11.9 13.03 0.115
+    # sources down to VSS, TAIL up to the latch
+    foreach side {-1 1} {
+        periphery_along metal1 [expr {$middle + $side * 0.44}] 11.9 13.8 0.115
     }
-    # TAIL
-    foreach strip {0.115 1.465} {
-        periphery_along metal1 [expr {$middle + $strip}] 13.8 16.4 0.115
-    }
-    periphery_across metal1 [expr {$middle + 0.115}] [expr {$middle + 1.465}] 15.075 \
-        0.125
+    periphery_along metal1 $middle 13.8 16.4 0.115
 
     # -- latch: NMOS pair 2.0/0.5, PMOS pair 1.0/0.5, dummies outside --
+    # Each pair is mirrored about its shared source strip (TAIL, VDD), so
+    # that SA and SAB see the same neighbours; the dummies keep the same
+    # poly pitch outside.
     foreach name {dummy_n_left latch_na latch_nb dummy_n_right} \
             pname {dummy_p_left latch_pa latch_pb dummy_p_right} \
-            column {-1.63 -0.28 1.07 2.42} {
+            column {-1.745 -0.395 0.395 1.745} {
         set x [expr {$middle + $column}]
         periphery_device n $name 2.0 0.5 $x 16.4 botc 0 viagate 0
         periphery_device p $pname 1.0 0.5 $x 19.55 topc 0 viagate 0
     }
-    foreach column {-1.63 2.42} outer {-0.395 0.395} {
+    foreach column {-1.745 1.745} outer {-0.395 0.395} {
         set x [expr {$middle + $column}]
         # dummies: gate tied to both strips in local interconnect
         periphery_paint locali [expr {$x - 0.48}] 17.2 [expr {$x + 0.48}] 17.76
@@ -413,46 +414,43 @@ proc holsram16_senseamp {width x_bl x_blb} {
         periphery_along metal1 [expr {$x + $outer}] 11.9 16.4 0.115
         periphery_along metal1 [expr {$x + $outer}] 19.55 20.55 0.115
     }
-    foreach column {-0.28 1.07} {
-        set x [expr {$middle + $column}]
-        # gates joined between the rows; sources up to VDD
-        periphery_along locali $x 17.675 18.73 0.25
-        periphery_along metal1 [expr {$x + 0.395}] 19.55 20.55 0.115
+    foreach column {-0.395 0.395} {
+        # gates joined between the rows
+        periphery_along locali [expr {$middle + $column}] 17.675 18.73 0.25
     }
+    periphery_along metal1 $middle 19.55 20.55 0.115
     foreach side {-1 1} {
-        periphery_via1 [expr {$middle + $side * 0.675}] 16.4
-        periphery_via1 [expr {$middle + $side * 0.675}] 19.55
+        periphery_via1 [expr {$middle + $side * 0.79}] 16.4
+        periphery_via1 [expr {$middle + $side * 0.79}] 19.55
     }
-    # cross-coupling: SAB onto the A gates, SA onto the B gates over metal3
-    periphery_across locali [expr {$middle - 0.28}] [expr {$middle + 0.17}] 18.2 0.085
-    periphery_contact [expr {$middle + 0.17}] 18.2
-    periphery_via1 [expr {$middle + 0.17}] 18.2
-    periphery_across metal2 [expr {$middle + 0.17}] [expr {$middle + 0.675}] 18.2 0.13
-    periphery_across locali [expr {$middle + 1.07}] [expr {$middle + 1.52}] 18.2 0.085
-    periphery_contact [expr {$middle + 1.52}] 18.2
-    periphery_stack [expr {$middle + 1.52}] 18.2
-    periphery_across metal3 [expr {$middle - 0.675}] [expr {$middle + 1.52}] 18.2 0.165
-    periphery_via2 [expr {$middle - 0.675}] 18.2
+    # cross-coupling, both on metal1 and 1.185 um long: SAB onto the A
+    # gates, SA onto the B gates, each 0.435 um from its row's strips
+    foreach gate {-0.395 0.395} drain {0.79 -0.79} y {18.5 17.95} {
+        periphery_contact [expr {$middle + $gate}] $y
+        periphery_across metal1 [expr {$middle + $gate}] [expr {$middle + $drain}] $y 0.115
+        periphery_via1 [expr {$middle + $drain}] $y
+    }
 
     # -- isolation: BL to SA, BLB to SAB, SAE on the upper contacts --
-    periphery_device p isolation_a 1.0 0.15 [expr {$middle - 0.895}] 21.6 botc 0 \
+    periphery_device p isolation_a 1.0 0.15 [expr {$middle - 1.01}] 21.6 botc 0 \
         viagate 0
-    periphery_device p isolation_b 1.0 0.15 [expr {$middle + 0.895}] 21.6 botc 0 \
+    periphery_device p isolation_b 1.0 0.15 [expr {$middle + 1.01}] 21.6 botc 0 \
         viagate 0
     foreach side {-1 1} line [list $x_bl $x_blb] name {BL BLB} {
-        periphery_via1 [expr {$middle + $side * 0.675}] 21.35
-        set landing [expr {$middle + $side * 1.115}]
+        periphery_via1 [expr {$middle + $side * 0.79}] 21.35
+        set landing [expr {$middle + $side * 1.23}]
         periphery_via1 $landing 21.85
         periphery_along metal2 $line 21.85 $top 0.13
         periphery_across metal2 [expr {$line + $side * 0.13}] $landing 21.85 0.13
         periphery_pin $name metal2 [expr {$line - 0.13}] [expr {$top - 0.3}] \
             [expr {$line + 0.13}] $top
     }
-    periphery_across locali [expr {$middle - 0.895}] [expr {$middle + 0.895}] 22.42 \
+    periphery_across locali [expr {$middle - 1.01}] [expr {$middle + 1.01}] 22.42 \
         0.085
     periphery_contact $middle 22.42
     periphery_control SAE $middle 22.42 $width
-    # both SAE lines joined beside BLB
+    # both SAE lines joined at each side, so that SA and SAB see the same
+    periphery_along metal3 [expr {$middle - 2.4}] 12.31 22.585 0.15
     periphery_along metal3 [expr {$middle + 2.4}] 12.31 22.585 0.15
 
     periphery_end $state $width $top

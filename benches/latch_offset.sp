@@ -1,0 +1,164 @@
+holsram16 latch offset: drawn column against the schematic, DC-held bitlines
+* ============================================================================
+* latch_offset.sp: sense amplifier flip point, extracted and schematic
+* ============================================================================
+* holsram16_column is the drawn column from the sign-off cell list; its
+* schematic twin and the amplifiers come from the spice folder.
+.include ../spice/holsram16_colsch.sp
+
+.csparam supply = {vdd}
+.csparam half = {vdd/2}
+
+* ---------------------------------------------------------------- supplies
+Vvdd   VDD 0 {vdd}
+Vvss   VSS 0 0
+
+* ---------------------------------------------------------------- bitlines
+* Each pair is held at a common level 50 mV under VDD, half a minimum
+* split, through 1 kohm. The control loop moves the DC values.
+Vblx   blx_s   0 {vdd - 0.05}
+Vblbx  blbx_s  0 {vdd - 0.05}
+Vbls   bls_s   0 {vdd - 0.05}
+Vblbs  blbs_s  0 {vdd - 0.05}
+Rblx   blx_s   blx   1k
+Rblbx  blbx_s  blbx  1k
+Rbls   bls_s   bls   1k
+Rblbs  blbs_s  blbs  1k
+
+* ---------------------------------------------------------------- sae
+* one kit buffer for all 16 amplifiers, as in the core
+Vsae   sae_s   0 PULSE(0 {vdd} 0.3n 80p 80p 5n 10n)
+Rsae   sae_s   sae_in  1k
+Xsae   sae_in  VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_12
+
+* ---------------------------------------------------------------- column, extracted
+* wordlines low, precharge off, write enable low
+Xdut   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++      VDD VSS VSS VSS SAE doutx blx blbx VDD VSS holsram16_column
+
+* ---------------------------------------------------------------- column, schematic
+Xsch   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++      VDD VSS VSS VSS SAE douts bls blbs VDD VSS holsram16_colsch
+
+* bitline wire of a schematic column, as in the core
+Cbls   bls     VSS  8.7f
+Cblbs  blbs    VSS  8.7f
+
+* ---------------------------------------------------------------- other columns
+* The other 14 amplifiers on SAE, their bitlines 100 mV apart so that each
+* resolves at once, and SAE wire of 15 columns (the drawn one brings its
+* own).
+Vbll   bll     0 {vdd}
+Vblbl  blbl_s  0 {vdd - 0.1}
+Rblbl  blbl_s  blbl  1k
+Xl1    bll blbl SAE doutl1  VDD VSS holsram16_senseamp
+Xl2    bll blbl SAE doutl2  VDD VSS holsram16_senseamp
+Xl3    bll blbl SAE doutl3  VDD VSS holsram16_senseamp
+Xl4    bll blbl SAE doutl4  VDD VSS holsram16_senseamp
+Xl5    bll blbl SAE doutl5  VDD VSS holsram16_senseamp
+Xl6    bll blbl SAE doutl6  VDD VSS holsram16_senseamp
+Xl7    bll blbl SAE doutl7  VDD VSS holsram16_senseamp
+Xl8    bll blbl SAE doutl8  VDD VSS holsram16_senseamp
+Xl9    bll blbl SAE doutl9  VDD VSS holsram16_senseamp
+Xl10   bll blbl SAE doutl10 VDD VSS holsram16_senseamp
+Xl11   bll blbl SAE doutl11 VDD VSS holsram16_senseamp
+Xl12   bll blbl SAE doutl12 VDD VSS holsram16_senseamp
+Xl13   bll blbl SAE doutl13 VDD VSS holsram16_senseamp
+Xl14   bll blbl SAE doutl14 VDD VSS holsram16_senseamp
+Csae   SAE     VSS  111f
+
+* ---------------------------------------------------------------- dout loads
+* kit flip-flop D pin and wire, as in the macro benches
+Cpinx  doutx   VSS  2f
+Cwirex doutx   VSS  10f
+Cpins  douts   VSS  2f
+Cwires douts   VSS  10f
+
+* ---------------------------------------------------------------- analysis
+.control
+set num_threads=1
+save v(doutx) v(douts) v(xdut.xcol_xsa_sa) v(xdut.xcol_xsa_sab) v(xsch.xsa.sa) v(xsch.xsa.sab)
+
+* Each run holds BL - BLB at one value for each column and fires sae
+* once (50 % at 0.6 ns at tt). The decision is the sign of SA - SAB at
+* 2.5 ns: near the flip point both nodes sit near 0.7 V for up to 3 ns
+* at ss_cold before they part, while dout waits for them. The ends of the
+* bracket must also give the full dout. The bracket is halved 11 times,
+* to 0.15 mV.
+let common = supply - 0.05
+let range = 0.15
+let low_x = -range
+let high_x = range
+let low_s = -range
+let high_s = range
+let bracket_ok = 1
+let step = 0
+let steps = 13
+while step lt steps
+  if step eq 0
+    let split_x = low_x
+    let split_s = low_s
+  end
+  if step eq 1
+    let split_x = high_x
+    let split_s = high_s
+  end
+  if step gt 1
+    let split_x = (low_x + high_x) / 2
+    let split_s = (low_s + high_s) / 2
+  end
+  let value = common + split_x / 2
+  alter vblx dc = $&value
+  let value = common - split_x / 2
+  alter vblbx dc = $&value
+  let value = common + split_s / 2
+  alter vbls dc = $&value
+  let value = common - split_s / 2
+  alter vblbs dc = $&value
+  tran 5p 2.5n 0 20p
+  let last = length(time) - 1
+  let one_x = v(xdut.xcol_xsa_sa)[last] gt v(xdut.xcol_xsa_sab)[last]
+  let one_s = v(xsch.xsa.sa)[last] gt v(xsch.xsa.sab)[last]
+  let high_dout = (v(doutx)[last] gt 0.9 * supply) + (v(douts)[last] gt 0.9 * supply)
+  let low_dout = (v(doutx)[last] lt 0.1 * supply) + (v(douts)[last] lt 0.1 * supply)
+
+  * ends of the bracket: 0 at the low end and 1 at the high end
+  if step eq 0
+    if one_x + one_s + (2 - low_dout) ne 0
+      let bracket_ok = 0
+    end
+  end
+  if step eq 1
+    if one_x + one_s + high_dout ne 4
+      let bracket_ok = 0
+    end
+  end
+  if step gt 1
+    if one_x
+      let high_x = split_x
+    else
+      let low_x = split_x
+    end
+    if one_s
+      let high_s = split_s
+    else
+      let low_s = split_s
+    end
+  end
+  destroy
+  let step = step + 1
+end
+
+if bracket_ok
+  let flip_extracted_mv = 500 * (low_x + high_x)
+  let flip_schematic_mv = 500 * (low_s + high_s)
+  let offset_mv = flip_extracted_mv - flip_schematic_mv
+  print offset_mv flip_extracted_mv flip_schematic_mv
+else
+  echo "error: a column did not read 0 at BL - BLB = -150 mV and 1 at +150 mV, so no flip point is bracketed"
+end
+
+* run statistics for the bench time table
+rusage all
+.endc
+.end
