@@ -241,18 +241,18 @@ proc holsram16_writedrv {width x_bl x_blb} {
 # pair between dummies (PMOS tied to VDD, NMOS to VSS), so that SA and SAB
 # see the same neighbours; FIRE comes down from the buffer on both sides.
 # The VDD rails (y 6.55, 22.71, 28.25) and the VSS rails (y 0.6, 11.9,
-# 34.44) are joined by the column's power straps.
+# 36.54) are joined by the column's power straps.
 proc holsram16_senseamp {width x_bl x_blb} {
     set state [periphery_begin holsram16_senseamp]
     set middle [expr {($x_bl + $x_blb) / 2.0}]
-    set top 35.04
+    set top 37.14
 
     # rails, wells
-    foreach {kind y} {psd 0.6 nsd 6.55 psd 11.9 nsd 22.71 nsd 28.25 psd 34.44} {
+    foreach {kind y} {psd 0.6 nsd 6.55 psd 11.9 nsd 22.71 nsd 28.25 psd 36.54} {
         periphery_rail $kind $width $y
     }
     periphery_paint nwell 0 3.3 $width 9.0
-    periphery_paint nwell 0 20.46 $width 31
+    periphery_paint nwell 0 20.46 $width 32.68
 
     # -- output band: NAND2 latch and output inverter --
     # column, NMOS, PMOS, PMOS width, NMOS and PMOS strip nets left to right
@@ -452,75 +452,75 @@ proc holsram16_senseamp {width x_bl x_blb} {
     periphery_contact $middle 27.58
     periphery_via1 $middle 27.58
     # ISO up to the buffer in metal2
-    periphery_along metal2 $middle 27.58 31.8 0.1
+    periphery_along metal2 $middle 27.58 33.48 0.1
 
     # -- sae buffer: SAEN = not SAE, ISO = not SAEN, FIREB = NAND (SAE,
     # ISO), FIRE = not FIREB --
     # column x, NMOS and PMOS names, widths, NMOS length, strip nets left
-    # to right; PMOS tops at y 30.39, NMOS bottoms at y 33.09
+    # to right; PMOS tops at y 32.07, NMOS bottoms at y 34.77
     set band {
         1.05 buffer_n  buffer_p  0.84 0.42 0.15 {SAEN VSS}    {SAEN VDD}
-        2.15 iso_n     iso_p     0.42 1.68 0.3  {VSS ISO}     {VDD ISO}
-        3.25 fire_a_n  fire_b_p  0.84 0.84 0.15 {FIREB nfire} {FIREB VDD}
-        4.25 fire_b_n  fire_a_p  0.84 0.84 0.15 {nfire VSS}   {fireb VDD}
-        5.25 fire_n    fire_p    0.84 1.68 0.15 {VSS FIRE}    {VDD FIRE}
+        2.15 iso_n     iso_p     0.42 2.52 0.3  {VSS ISO}     {VDD ISO}
+        3.25 fire_a_n  fire_b_p  1.26 0.84 0.15 {FIREB nfire} {FIREB VDD}
+        4.25 fire_b_n  fire_a_p  1.26 0.84 0.15 {nfire VSS}   {fireb VDD}
+        5.25 fire_n    fire_p    0.84 3.36 0.15 {VSS FIRE}    {VDD FIRE}
     }
     foreach {x n p n_width p_width n_length n_nets p_nets} $band {
         set n_strip [expr {$n_length / 2.0 + 0.145}]
-        periphery_device n $n $n_width $n_length $x [expr {33.09 + $n_width / 2.0}] \
+        periphery_device n $n $n_width $n_length $x [expr {34.77 + $n_width / 2.0}] \
             topc 0 viagate 0
-        periphery_device p $p $p_width 0.15 $x [expr {30.39 - $p_width / 2.0}] \
+        periphery_device p $p $p_width 0.15 $x [expr {32.07 - $p_width / 2.0}] \
             botc 0 viagate 0
-        periphery_along locali $x 30.71 32.815 0.165
+        periphery_along locali $x 32.39 34.495 0.165
         foreach side {-1 1} net $n_nets {
             set strip [expr {$x + $side * $n_strip}]
             if {$net eq "VSS"} {
-                periphery_along metal1 $strip [expr {33.09 + $n_width / 2.0}] 34.44 0.115
+                periphery_along metal1 $strip [expr {34.77 + $n_width / 2.0}] 36.54 0.115
             } elseif {$net in {SAEN ISO FIREB FIRE}} {
-                periphery_along metal1 $strip 30.3 33.3 0.115
+                periphery_along metal1 $strip 31.98 34.98 0.115
             }
         }
         foreach side {-1 1} net $p_nets {
             set strip [expr {$x + $side * 0.22}]
             if {$net eq "VDD"} {
-                periphery_along metal1 $strip 28.25 [expr {30.39 - $p_width / 2.0}] 0.115
+                periphery_along metal1 $strip 28.25 [expr {32.07 - $p_width / 2.0}] 0.115
             } elseif {$net in {SAEN ISO FIREB FIRE}} {
-                periphery_along metal1 $strip 30.3 33.3 0.115
+                periphery_along metal1 $strip 31.98 34.98 0.115
             }
         }
     }
     # series node of the NAND
-    periphery_across metal1 3.47 4.03 [expr {33.09 + 0.42}] 0.3
+    periphery_across metal1 3.47 4.03 [expr {34.77 + 0.63}] 0.3
     # FIREB: the second PMOS drain (fireb above), then onto the FIRE
     # inverter's gate
-    periphery_along metal1 4.03 30.3 31.4 0.115
-    periphery_across metal1 3.03 4.03 31 0.115
-    periphery_across metal1 4.03 4.85 31.4 0.115
-    periphery_across locali 5.25 4.85 31.4 0.085
-    periphery_contact 4.85 31.4
+    periphery_along metal1 4.03 31.98 33.08 0.115
+    periphery_across metal1 3.03 4.03 32.68 0.115
+    periphery_across metal1 4.03 4.85 33.08 0.115
+    periphery_across locali 5.25 4.85 33.08 0.085
+    periphery_contact 4.85 33.08
     # SAEN onto the ISO inverter's gate
-    periphery_across metal1 0.83 1.75 31.4 0.115
-    periphery_across locali 2.15 1.75 31.4 0.085
-    periphery_contact 1.75 31.4
+    periphery_across metal1 0.83 1.75 33.08 0.115
+    periphery_across locali 2.15 1.75 33.08 0.085
+    periphery_contact 1.75 33.08
     # ISO onto the NAND's second gate, in metal2 over FIREB
-    periphery_across locali 3.25 3.6 31.8 0.085
-    periphery_contact 3.6 31.8
-    periphery_via1 2.45 31.8
-    periphery_via1 3.6 31.8
-    periphery_across metal2 2.45 3.6 31.8 0.13
+    periphery_across locali 3.25 3.6 33.48 0.085
+    periphery_contact 3.6 33.48
+    periphery_via1 2.45 33.48
+    periphery_via1 3.6 33.48
+    periphery_across metal2 2.45 3.6 33.48 0.13
     # FIRE to metal3, down both sides to the tail and the set and reset gates
-    periphery_across metal1 4.6 5.47 31 0.115
-    periphery_stack 4.6 31
-    periphery_across metal3 [expr {$middle - 2.55}] [expr {$middle + 2.55}] 31 0.165
+    periphery_across metal1 4.6 5.47 32.68 0.115
+    periphery_stack 4.6 32.68
+    periphery_across metal3 [expr {$middle - 2.55}] [expr {$middle + 2.55}] 32.68 0.165
     foreach side {-1 1} {
-        periphery_along metal3 [expr {$middle + $side * 2.4}] 12.31 31.165 0.15
+        periphery_along metal3 [expr {$middle + $side * 2.4}] 12.31 32.845 0.15
     }
     # SAE on the first inverter's gate and the NAND's first gate
-    periphery_across locali 1.05 1.59 32.2 0.085
-    periphery_contact 1.59 32.2
-    periphery_contact 4.25 32.2
-    periphery_stack 4.25 32.2
-    periphery_control SAE 1.59 32.2 $width
+    periphery_across locali 1.05 1.59 33.88 0.085
+    periphery_contact 1.59 33.88
+    periphery_contact 4.25 33.88
+    periphery_stack 4.25 33.88
+    periphery_control SAE 1.59 33.88 $width
 
     periphery_end $state $width $top
     return [lindex [info level 0] 0]

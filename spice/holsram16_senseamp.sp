@@ -16,15 +16,16 @@
 XMpbuf  SAEN  SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnbuf  SAEN  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cut: strong pull-up; reconnect: weak pull-down, after the tail is off
-XMpiso  ISO   SAEN  VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpiso  ISO   SAEN  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMniso  ISO   SAEN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * FIREB = NAND (SAE, ISO)
 XMpfa   FIREB SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpfb   FIREB ISO   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnfa   FIREB ISO   nfire VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnfb   nfire SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* tail gate and the set and reset gating, about 10 fF
-XMpfire FIRE  FIREB VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMnfa   FIREB ISO   nfire VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMnfb   nfire SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+* tail gate and the set and reset gating, about 10 fF; the NAND and this
+* inverter are wide because every read waits on them
+XMpfire FIRE  FIREB VDD   VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3  ps=7.3
 XMnfire FIRE  FIREB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * isolation, on while ISO low
