@@ -143,12 +143,13 @@ Xtwin WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=5.88  L=0.15 nf=14
 XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=11.76 L=0.15 nf=14
 XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=5.88  L=0.15 nf=14
-* SAE pins of 14 sense amplifiers, sizes as in holsram16_senseamp:
-* isolation pair, tail, and the set and reset gating
-XMsiso  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=28.0  L=0.15 nf=28
-XMstail VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=56.0  L=0.15 nf=14
-XMsgp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=11.76 L=0.15 nf=28
-XMsgn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=23.52 L=0.15 nf=28
+* SAE pins of 14 sense amplifiers: each takes SAE on its local buffer's
+* input inverter (0.42 um PMOS, 0.84 um NMOS) and on one NAND input
+* (0.84 um PMOS, 1.26 um NMOS); the isolation, the tail and the set and
+* reset gating hang on the local buffer. Fingers of 0.63 um (PMOS) and
+* 0.7 um (NMOS), two and three an amplifier.
+XMsbufp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=17.64 L=0.15 nf=28
+XMsbufn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=29.4  L=0.15 nf=42
 * PRE_B pins of 14 precharge blocks, WDEN pins of 14 write drivers
 XMpbl   VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=28.0 L=0.15 nf=28
 XMpeq   VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=7.0  L=0.15 nf=14
