@@ -76,8 +76,8 @@ proc scan {lines source} {
             set w [spice_number [parameter $words w]]
             set l [spice_number [parameter $words l]]
             set nf [parameter $words nf]
-            if {$nf ne ""} { set w [expr {$w / [spice_number $nf]}] }
-            set key [list $type [format %.3f $w] [format %.3f $l]]
+            if {$nf eq ""} { set nf 1 }
+            set key [list $type [format %.3f $w] [format %.3f $l] [expr {int([spice_number $nf])}]]
             if {![dict exists $sizes $key]} { dict set sizes $key $source }
         } elseif {[string match sky130_fd_sc_hd__* $type]} {
             dict set cells $type 1
@@ -92,7 +92,7 @@ proc report_fail {name why} {
 # ---------------------------------------------------------------- sizes
 set sizes [dict create]
 set cells [dict create]
-set netlists [concat [lsort [glob -nocomplain spice/*.sp benches/*.sp]] build/spice/holsram16_ctrl_gates.sp]
+set netlists [concat [lsort [glob -nocomplain spice/*.sp benches/*.sp benches/model/*.sp]] build/spice/holsram16_ctrl_gates.sp]
 if {[catch {
     foreach path [list $kit_spice $models {*}$netlists] {
         if {![file readable $path]} { error "no file $path" }
@@ -138,10 +138,10 @@ proc write_deck {path process keys} {
     puts $stream "Vsupply vdd 0 1.8"
     set n 0
     foreach key $keys {
-        lassign $key model w l
+        lassign $key model w l nf
         # nfet from vdd to ground, pfet from ground to vdd, each on
         set pins [expr {[string match *pfet* $model] ? "0 0 vdd vdd" : "vdd vdd 0 0"}]
-        puts $stream "Xsize$n $pins $model w=$w l=$l"
+        puts $stream "Xsize$n $pins $model w=$w l=$l nf=$nf"
         incr n
     }
     puts $stream ".control"
@@ -158,8 +158,8 @@ proc write_deck {path process keys} {
 
 proc describe {key bin} {
     global sizes
-    lassign $key model w l
-    return "[string map {sky130_fd_pr__ {}} $model] W $w L $l ([dict get $sizes $key], bin $bin)"
+    lassign $key model w l nf
+    return "[string map {sky130_fd_pr__ {}} $model] W $w L $l nf $nf ([dict get $sizes $key], bin $bin)"
 }
 
 foreach process $processes {
