@@ -12,7 +12,7 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 3300000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated layout test unit signoff pattern crossings plots clean
+.PHONY: all setup generated layout test unit signoff pattern crossings sense-min-split plots clean
 
 all: setup generated ctrl-spice ctrl-cosim layout
 
@@ -93,6 +93,22 @@ build/crossings/%.log:
 	mkdir -p build/crossings
 	signoff sim $(CONFIG) $(word 2,$(subst ., ,$*)) $(crossing_$(word 1,$(subst ., ,$*))) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1 || true
+
+# ---------------------------------------------------------------- sense amplifier
+# Smallest split that the column reads right at the nominal sample, by a
+# six-step bisection over the column bench's split_target at each
+# mismatch corner, outside CI. doc/notes/sense_min_split.md records the
+# figures. SENSE_FLAGS passes options to signoff sim (--schematic).
+SENSE_CORNERS := ss_cold fs_cold sf_hot
+
+sense-min-split: layout
+	rm -rf build/sense_min_split
+	$(MAKE) -j $(JOBS) $(foreach corner,$(SENSE_CORNERS),build/sense_min_split/$(corner).log)
+	@grep -h sense_min_split_mv $(foreach corner,$(SENSE_CORNERS),build/sense_min_split/$(corner).log)
+
+build/sense_min_split/%.log:
+	mkdir -p build/sense_min_split
+	$(TCLSH) benches/sense_min_split.tcl $* $(SENSE_FLAGS) > $@ 2>&1 || { cat $@; exit 1; }
 
 # ---------------------------------------------------------------- plots
 # PNGs of the datasheet: the drawn column from its GDS, and the read
