@@ -12,7 +12,7 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 3300000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated layout test unit signoff pattern crossings sense-min-split plots clean
+.PHONY: all setup generated layout test unit signoff pattern crossings senseamp sense-min-split plots clean
 
 all: setup generated ctrl-spice ctrl-cosim layout
 
@@ -100,6 +100,15 @@ build/crossings/%.log:
 # mismatch corner, outside CI. doc/notes/sense_min_split.md records the
 # figures. SENSE_FLAGS passes options to signoff sim (--schematic).
 SENSE_CORNERS := ss_cold fs_cold sf_hot
+
+# Sense amplifier alone on a 30 fF bitline pair: 100 mV splits from a
+# cell, both data, ten mismatch samples at each mismatch corner, outside
+# CI. The bench is not in the sign-off configuration, so a copy gets it.
+senseamp:
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "senseamp"\ndeck = "benches/senseamp.sp"\nminutes = 5\n'; } > build/senseamp.toml
+	signoff sim -j $(JOBS) build/senseamp.toml senseamp --corner ss_cold,fs_cold,sf_hot --samples 10 \
+	  --out build/senseamp > build/senseamp.log 2>&1; status=$$?; cat build/senseamp.log; exit $$status
 
 sense-min-split: layout
 	rm -rf build/sense_min_split

@@ -29,6 +29,10 @@ Vvss   VSS 0 0
 * split_target (100 mV); the run ends at E3 of access 18.
 .param split_target = 0.1
 .csparam target = {split_target}
+* the landing check below; the split search of make sense-min-split
+* widens it, since it reads the split that each step reached
+.param landing_mv = 10
+.csparam tolerance = {landing_mv*1m}
 * 1 in the header of a mismatch sample, 0 at the nominal one
 .csparam mismatch = {MC_MM_SWITCH}
 
@@ -411,9 +415,9 @@ let split_at_sae_mv = split_small*1000
 
 * At the nominal sample reads 16 and 18 must land within 10 mV of the
 * target; read 14 is the first aim.
-if (mismatch eq 0) and (landing gt 10m)
-  let landing_mv = landing*1000
-  echo "Error: the small-split reads landed $&landing_mv mV from split_target"
+if (mismatch eq 0) and (landing gt tolerance)
+  let off_mv = landing*1000
+  echo "Error: the small-split reads landed $&off_mv mV from split_target"
   quit 1
 end
 print split_at_sae_mv small_split_errors

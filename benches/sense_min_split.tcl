@@ -3,8 +3,9 @@
 # ============================================================================
 # Usage: tclsh benches/sense_min_split.tcl CORNER [signoff sim options]
 # Bisection over split_target of benches/column.sp at the nominal sample:
-# a step passes when both aimed small-split reads land (the deck checks
-# that) and read right. A run that gives no figure stops the search.
+# a step passes when its small-split reads read right, and the figure is
+# the split that the smallest passing step reached. A run that gives no
+# figure stops the search.
 
 set corner [lindex $argv 0]
 set extra  [lrange $argv 1 end]
@@ -17,7 +18,7 @@ proc column_run {target} {
     global corner extra work
     set out $work/[format %.4f $target]
     set command [list signoff sim -j 1 signoff/holsram16.toml column --corner $corner \
-        --samples 0 --at split_target=$target --out $out {*}$extra]
+        --samples 0 --at split_target=$target --at landing_mv=1000 --out $out {*}$extra]
     catch {exec {*}$command 2>@1} log
     set stream [open $out.log w]
     puts $stream $log

@@ -16,7 +16,7 @@ Vvss   VSS 0 0
 * Three reads, at 2, 12 and 22 ns: cell A (0), cell B (1), cell A (0).
 * E0 +0 precharge off and wordline on, E1 +2.5 wordline off, E3 +7.5
 * precharge on and sae off. sae rises at tsae0 to tsae2, which the first
-* pass sets; the control block keeps the same defaults in edges.
+* two passes set; the control block keeps the same defaults in edges.
 .param tsae0 = 4.5n
 .param tsae1 = 14.5n
 .param tsae2 = 24.5n
@@ -73,30 +73,61 @@ save v(bl) v(blb) v(sae) v(dout) v(xsa.iso) v(xsa.fire) v(xsa.sa) v(xsa.sab)
 compose starts   values 2n 12n 22n
 compose expected values 0  1   0
 compose edges    values 4.5n 14.5n 24.5n
+compose helds    values 0 0 0
+compose cuts     values 0 0 0
 
-* first pass: when each split reaches 100 mV, and ISO 50 % against the
-* sae source edge, which the second pass moves by the difference
+* first pass: sae late. Each edge moves by the time from ISO 50 % to the
+* 100 mV split.
 tran 10p 32n 0 10p
 let parting = abs(v(bl) - v(blb))
-let moved = vector(3)
 let i = 0
 while i lt 3
   let start = starts[i]
   meas tran parted when parting=0.1 rise=1 td=$&start
   meas tran cut when v(xsa.iso)=$&half rise=1 td=$&start
-  let moved[i] = parted - cut
+  let edges[i] = edges[i] + parted - cut
   let i = i + 1
 end
-let new0 = edges[0] + moved[0]
-let new1 = edges[1] + moved[1]
-let new2 = edges[2] + moved[2]
+let new0 = edges[0]
+let new1 = edges[1]
+let new2 = edges[2]
 alterparam tsae0 = $&new0
 alterparam tsae1 = $&new1
 alterparam tsae2 = $&new2
-print new0 new1 new2
 reset
 
-* second pass: the split at the cut, DOUT, and the edge order
+* second pass lands high: ISO rises later with both isolation devices on,
+* and its edge kicks the lines apart. Each edge moves again by the time
+* that the first pass's split took from the target to the landed split.
+tran 10p 32n 0 10p
+let parting = abs(v(bl) - v(blb))
+let i = 0
+while i lt 3
+  let start = starts[i]
+  meas tran cut when v(xsa.iso)=$&half rise=1 td=$&start
+  meas tran held find parting at=$&cut
+  let helds[i] = held
+  let i = i + 1
+end
+setplot tran1
+let i = 0
+while i lt 3
+  let start = starts[i]
+  let held = helds[i]
+  meas tran parted when parting=0.1 rise=1 td=$&start
+  meas tran landed when parting=$&held rise=1 td=$&start
+  let edges[i] = edges[i] - (landed - parted)
+  let i = i + 1
+end
+let new0 = edges[0]
+let new1 = edges[1]
+let new2 = edges[2]
+alterparam tsae0 = $&new0
+alterparam tsae1 = $&new1
+alterparam tsae2 = $&new2
+reset
+
+* third pass: the split at the cut, DOUT, and the edge order
 tran 10p 32n 0 10p
 let parting = abs(v(bl) - v(blb))
 let nodes = abs(v(xsa.sa) - v(xsa.sab))

@@ -166,7 +166,7 @@ each size beside its device. The table below lists them.
 | holsram16_bitcell | two halves, cross-coupled |
 | holsram16_precharge | two 1 um PMOS pull-ups and a 0.5 um equaliser |
 | holsram16_writedrv | two series NMOS a line, 2 um each |
-| holsram16_senseamp | PMOS isolation, latch of 2/0.5 um NMOS and 1/0.5 um PMOS with a 4 um tail, dout latch whose set and reset are gated by sae |
+| holsram16_senseamp | local sae buffer whose ISO phase cuts the 4 um PMOS isolation before its FIRE phase starts the 4 um tail, latch of 3.36/0.3 um NMOS and 1/0.15 um PMOS, dout latch whose set and reset are gated by FIRE |
 | holsram16_predec | static 2-to-4 of NAND3 and inverters, enabled by wlen |
 | holsram16_wldrv | NAND2 and an inverter of 1 um / 2 um into 32 access gates |
 | holsram16_colsch, holsram16_column | 16 cells, precharge, write driver and sense amplifier; holsram16_column is column 15, drawn, and its schematic wraps holsram16_colsch for LVS |
@@ -221,11 +221,13 @@ and runs `make test`.
 
 signoff/holsram16.toml judges every row of the specification, and
 signoff/holsram16_column.toml judges the drawn column alone (DRC, LVS,
-extraction, its column row and the layout fault). Two further targets run
+extraction, its column row and the layout fault). Further targets run
 outside CI: `make crossings` runs the block benches at the crossings of the
-ranges (doc/crossings.rst), and `make plots` redraws the datasheet's
-plots from the GDS and a finished sign-off run (matplotlib from PyPI, in a
-local virtual environment).
+ranges (doc/crossings.rst), `make senseamp` reads 100 mV splits with the
+sense amplifier alone on a bitline pair, `make sense-min-split` finds the
+smallest split that the column reads right (doc/notes/sense_min_split.md),
+and `make plots` redraws the datasheet's plots from the GDS and a finished
+sign-off run (matplotlib from PyPI, in a local virtual environment).
 
 ## 6 Layout of the repository
 
