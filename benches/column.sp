@@ -26,7 +26,7 @@ Vvss   VSS 0 0
 *  DOUT    -  -  0  1  0  0  0  1  1  0  1  1  0  0  1  1  0  0  1
 * Writes 5 and 11 pull the line of the opposite value low while DOUT holds.
 * Rs: small-split reads, whose sae fires when the split reaches
-* split_target (100 mV); the run ends at E3 of access 18.
+* split_target (100 mV); the run ends at E2 of access 18.
 .param split_target = 0.1
 .csparam target = {split_target}
 * the landing check below; the split search of make sense-min-split
@@ -224,7 +224,7 @@ let rises = vector(3)
 let count = 1
 
 stop when time > 131n
-tran 20p 189.5n 0 20p
+tran 20p 187n 0 20p
 
 let parting = abs(v(bl) - v(blb))
 let start = 2n + sources[0]*10n
@@ -387,7 +387,7 @@ let hold_errors = (held5 gt half) + (held11 lt half)
 
 print read_errors hold_errors bl_split_mv split_300ps_mv t_develop_ns t_window_ns t_sense_ns
 
-* ---- small-split reads: the split at ISO 50 %, and DOUT before E3
+* ---- small-split reads: the split at ISO 50 %, and DOUT before E2
 let parting = abs(v(bl) - v(blb))
 let small_split_errors = 0
 let split_small = supply
@@ -403,7 +403,7 @@ while i lt 3
   if i gt 0
     let landing = miss gt landing ? miss : landing
   end
-  let sample = begin + 7.4n
+  let sample = begin + 4.9n
   meas tran level find v(dout) at=$&sample
   let seen = level gt half
   if seen ne bit
