@@ -215,8 +215,8 @@ save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(clks_s) v(xdut.xcol.xsa.iso)
 * reached the target, less read 8's sae clock to ISO delay. That first aim
 * lands high, because ISO then rises later with both isolation devices on,
 * and because its edge kicks the lines apart as it cuts them. After read
-* 14, reads 16 and 18 are aimed again with read 14's delay, and at the
-* point of their calibrating read's split scaled down by read 14's kick.
+* 14, reads 16 and 18 are aimed again with read 14's delay, and earlier
+* by the time that read 14's landed split ran ahead of read 8's.
 compose smalls  values 14 16 18
 compose sources values 8  12 8
 compose data    values 1  0  1

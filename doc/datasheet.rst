@@ -20,10 +20,12 @@ The cell is a ratioed 6T cell whose pull-down is twice the access width
 and whose pull-up equals it. Each bitline pair has a PMOS precharge and
 equaliser, an NMOS write driver gated by write enable, and an untrimmed
 current-latch sense amplifier with PMOS bitline isolation. The latch is
-two cross-coupled inverters over an NMOS tail switched by sae, and the
-isolation devices cut it off the bitlines as it fires. Its two nodes set
-and reset a NAND2 latch through gates that sae enables, so dout holds the
-last read while the latch nodes are precharged and through any write. The
+two cross-coupled inverters over an NMOS tail. A local buffer in each
+amplifier takes sae in two phases: the first cuts the isolation, and the
+second, two gates later, switches the tail. When sae falls the tail stops
+first and the isolation reconnects after it. The latch nodes set and reset
+a NAND2 latch through gates that the tail phase enables, so dout holds
+the last read while the latch nodes are precharged and through any write. The
 row decoder is two static 2-to-4 predecoders, enabled by wlen, feeding 16
 NAND2 and inverter wordline drivers. The access controller is
 SystemVerilog on sky130_fd_sc_hd, taken through the stock OpenROAD flow.
@@ -417,6 +419,16 @@ the runs behind each change.
        its clock edge at ss, which a release from a rising-edge flip-flop
        cannot meet for both register groups.
      - flow_reset_release.md
+   * - Sense amplifier: isolation and tail from two phases of a local sae
+       buffer; latch NMOS 3.36 / 0.3 um instead of 2 / 0.5 um, latch PMOS
+       1 / 0.15 um instead of 1 / 0.5 um, isolation 4 um instead of 1 um,
+       dout latch pull-ups 0.84 um instead of 0.42 um
+     - On the slow sae edge the tail conducted while the isolation did,
+       and a 182 mV split read wrong. The pair's area keeps the 3-sigma
+       offset near 25 mV; the wider isolation lets the latch nodes follow
+       a fast bitline; the pull-ups win back part of the local buffer's
+       delay.
+     - sense_amp_small_split.md
 
 9 Model
 =======

@@ -1,0 +1,76 @@
+# Sense amplifier: a small split read wrong
+
+## Failure
+
+With sae moved 0.85 ns earlier in the column bench at ss_cold, so that the
+far cell's split at sae was 182 mV, four of eight reads on the drawn column
+came out wrong; at 489 mV all were right. Every read of the sign-off run
+rested on a bitline already discharged to the rail (bl_split_mv 1620 at
+ss_cold), so bitline_split and read_mismatch never tested the amplifier.
+
+## Cause
+
+The isolation gates and the tail both hung on SAE, whose edge at the
+amplifiers took 0.64 ns from 10 to 90 % (one buf_12 into 16 tails, 32
+isolation gates and the gating). The tail conducts from about 0.55 V on
+SAE, and the PMOS isolation stays on until SAE is within |Vtp| of the
+bitline, about 1.0 V. For roughly a third of the edge the latch pulled
+both 30 fF bitlines down through the isolation with its own nodes: both
+nodes fell together to about 0.87 V and the latch resolved on whatever
+kick came last.
+
+## Fix
+
+Each amplifier has a local sae buffer. SAEN = not SAE, ISO = not SAEN
+drives the isolation gates, and FIRE = SAE and ISO (a NAND and an
+inverter) drives the tail and the set and reset gating. On the rise the
+tail starts two gates after ISO has cut the isolation. On the fall the
+NAND stops the tail at once, while ISO's pull-down (0.42 / 0.3 um) is
+weak, so the isolation reconnects the latch nodes 40 to 105 ps after the
+tail has stopped (tail_lead_ps of the amplifier bench, 10 samples at each
+of ss_cold, fs_cold and sf_hot). SAE now carries one inverter and one NAND
+input per amplifier, about 4 fF against about 12 fF before, so its edge
+reaches the amplifiers 0.1 ns earlier at ss_cold.
+
+The latch NMOS pair is 3.36 x 0.3 um. With sigma Vt 11 mV at 1 x 0.3 um
+its difference is 8.5 mV sigma, 25 mV at 3 sigma, against the
+architecture's 50 mV. The isolation devices are 4 um wide, so that the
+latch nodes follow a bitline that falls up to 3 V/ns.
+
+Three things were met on the way:
+
+- The ISO edge kicks the floating bitlines. On the schematic column,
+  which has no wire on its bitlines, the line still high rose to 1.88 V.
+  The kick is larger on the line whose isolation device turns off later,
+  the higher one, so it adds to the split, and it makes the split at ISO
+  50 % grow about 2 mV/ps. The column bench's aim allows for it
+  (column_small_split_aim.md).
+- On the first extraction (the first sizes) sae to DOUT took 1.12 ns at
+  ss_cold against 0.75 ns before, the local buffer and its wiring taking
+  0.45 ns. Wider ISO and FIRE drivers, a wider NAND and 0.84 um pull-ups
+  in the dout latch brought it to 0.94 ns.
+- The 4 um isolation drains load the bitlines, so the split develops more
+  slowly: the time from the wordline to a 100 mV split went from 0.150 to
+  0.194 ns at ss_cold.
+
+## Figures
+
+Column bench, `signoff sim signoff/holsram16.toml column --corner C`,
+extracted column (the old amplifier on its own layout, the new one on the
+layout drawn for it), nominal sample:
+
+| figure | before, ss_cold | after, ss_cold | after, tt |
+|---|---|---|---|
+| t_sense_ns (sae 50 % to DOUT 50 %) | 0.748 | 0.936 | 0.544 |
+| DOUT 50 % after E1, read 3 (ns) | 1.880 | 1.975 | 1.163 |
+| t_window_ns | 1.016 | 0.914 | 1.548 |
+| t_develop_ns | 0.150 | 0.194 | 0.086 |
+| split_at_sae_mv | | 93.7 | 97.9 |
+| small_split_errors | | 0 | 0 |
+| read_errors, hold_errors | 0, 0 | 0, 0 | 0, 0 |
+
+In 30 mismatch samples at ss_cold on the extracted column
+(`signoff sim signoff/holsram16.toml column --corner ss_cold --samples
+30`), every read was right: small_split_errors 0 with split_at_sae_mv
+from 89.8 to 98.4 (sigma 2.25), read_errors and hold_errors 0, and
+t_sense_ns from 0.906 to 0.961.
