@@ -179,10 +179,10 @@ XMsbufp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=18.9  L=0.15 nf=30
 XMsbufn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=31.5  L=0.15 nf=45
 
 * wire of the other 15 columns, as extracted from the drawn one: 1.7 fF a
-* column on each wordline and 7.4 fF on SAE; the drawn column's own wire
+* column on each wordline and 2.7 fF on SAE; the drawn column's own wire
 * comes from its extraction. wire scales them in the crossing runs.
 .param wire = 1
-Csae   SAE   VSS  {wire*111e-15}
+Csae   SAE   VSS  {wire*40.5e-15}
 Cwl0   WL0   VSS  {wire*25.5e-15}
 Cwl1   WL1   VSS  {wire*25.5e-15}
 Cwl2   WL2   VSS  {wire*25.5e-15}

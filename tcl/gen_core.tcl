@@ -12,7 +12,7 @@ set kit     sky130_fd_sc_hd
 # each bitline, and its share of each wordline and control line
 set bitline_ff   8.7
 set wordline_ff  1.7
-set control_ff   {pre_b_i 1.7 sae_i 7.4 wden_i 1.7}
+set control_ff   {pre_b_i 1.7 sae_i 2.7 wden_i 1.7}
 
 proc cell {name args} {
     global kit

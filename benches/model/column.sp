@@ -177,7 +177,7 @@ Cwl13  WL13   VSS  {wire*25.5e-15}
 Cwl14  WL14   VSS  {wire*25.5e-15}
 Cwl15  WL15   VSS  {wire*25.5e-15}
 Cpre_b PRE_B  VSS  {wire*25.5e-15}
-Csae   SAE    VSS  {wire*111e-15}
+Csae   SAE    VSS  {wire*40.5e-15}
 Cwden  WDEN_I VSS  {wire*25.5e-15}
 
 * output loads as in the access bench: a kit flip-flop's D pin and wire

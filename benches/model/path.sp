@@ -109,7 +109,7 @@ XMoff15 VDD wl15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16
 XMsbufp VDD sae_i VDD VDD sky130_fd_pr__pfet_01v8 W=20.16 L=0.15 nf=32
 XMsbufn VSS sae_i VSS VSS sky130_fd_pr__nfet_01v8 W=33.6  L=0.15 nf=48
 
-* wire of 16 columns, 1.7 fF a column on each wordline and 7.4 fF on
+* wire of 16 columns, 1.7 fF a column on each wordline and 2.7 fF on
 * sae, as extracted from the drawn column
 .param wire = 1
 Cwl0   wl0   VSS {wire*27.2e-15}
@@ -128,7 +128,7 @@ Cwl12  wl12  VSS {wire*27.2e-15}
 Cwl13  wl13  VSS {wire*27.2e-15}
 Cwl14  wl14  VSS {wire*27.2e-15}
 Cwl15  wl15  VSS {wire*27.2e-15}
-Csae   sae_i VSS {wire*118.4e-15}
+Csae   sae_i VSS {wire*43.2e-15}
 
 * Input pins of the core's other first stages, from the kit's Liberty at
 * tt_025C_1v80, rounded up: buf_2 1.73 fF, buf_12 9.19 fF, clkdlybuf4s50_1
