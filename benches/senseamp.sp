@@ -60,7 +60,7 @@ Xsa    BL BLB SAE DOUT VDD VSS        holsram16_senseamp
 * wire of 16 columns
 XMsbufp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=18.9 L=0.15 nf=30
 XMsbufn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=31.5 L=0.15 nf=45
-Csae   SAE  VSS  118f
+Csae   SAE  VSS  43.2f
 
 * output load: kit flip-flop input and wire
 Xload  VSS DOUT VSS VSS VDD VDD qload sky130_fd_sc_hd__dfxtp_1
