@@ -4,8 +4,9 @@
 # Usage: tclsh benches/sense_min_split.tcl CORNER [signoff sim options]
 # Bisection over split_target of benches/column.sp at the nominal sample:
 # a step passes when its small-split reads read right, and the figure is
-# the split that the smallest passing step reached. A run that gives no
-# figure stops the search.
+# the split that the smallest passing step reached. A step whose run gives
+# no figure (at a few mV the deck may refuse to aim sae) ends the search,
+# and the figure is then an upper bound, printed as such.
 
 set corner [lindex $argv 0]
 set extra  [lrange $argv 1 end]
@@ -39,9 +40,15 @@ if {$errors != 0} {
     exit 1
 }
 set best $split
+set bound ""
 for {set step 0} {$step < $steps} {incr step} {
     set middle [expr {($low + $high) / 2.0}]
-    lassign [column_run $middle] errors split
+    if {[catch {column_run $middle} result]} {
+        set bound [format " (at most: the search stopped at split_target %.1f mV, %s)" \
+            [expr {$middle * 1000}] $result]
+        break
+    }
+    lassign $result errors split
     if {$errors == 0} {
         set high $middle
         set best $split
@@ -51,4 +58,4 @@ for {set step 0} {$step < $steps} {incr step} {
     puts [format "%s: split_target %.1f mV, split %.1f mV, errors %d" \
         $corner [expr {$middle * 1000}] $split [expr {int($errors)}]]
 }
-puts [format "%s: sense_min_split_mv = %.1f" $corner $best]
+puts [format "%s: sense_min_split_mv = %.1f%s" $corner $best $bound]
