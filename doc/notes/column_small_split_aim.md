@@ -63,7 +63,10 @@ held, since the amplifier must read whatever split the sample gives.
 ## Cost
 
 The small-split reads add 55 ns to the 132 ns run. At ss_cold on the
-extracted column, run side by side with the bench before the change on a
-machine with a load of about 5.5: 10462 time points against 7370 (+42 %),
-37135 Newton iterations against 25503 (+46 %), 45.9 s of analysis against
-36.1 s (+27 %).
+extracted column, each run side by side with the bench before the change,
+on a machine shared with other runs: 10470 time points against 7370
+(+42 %), 36655 Newton iterations against 25503 (+44 %), and 44.3 s of
+analysis against 27.4 s (+62 %); an earlier pair gave 45.9 s against
+36.1 s (+27 %). That is over the 40 % that the bench was to stay within.
+The first aim (read 14 and the write before it) is about a third of the
+added run; without it the landing misses by 40 to 85 mV.

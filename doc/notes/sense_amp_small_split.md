@@ -48,7 +48,8 @@ Three things were met on the way:
 - On the first extraction (the first sizes) sae to DOUT took 1.12 ns at
   ss_cold against 0.75 ns before, the local buffer and its wiring taking
   0.45 ns. Wider ISO and FIRE drivers, a wider NAND and 0.84 um pull-ups
-  in the dout latch brought it to 0.94 ns.
+  in the dout latch brought it to 0.94 ns, and 0.90 ns with the SAE wire
+  of the new layout.
 - The 4 um isolation drains load the bitlines, so the split develops more
   slowly: the time from the wordline to a 100 mV split went from 0.150 to
   0.194 ns at ss_cold.
@@ -57,20 +58,30 @@ Three things were met on the way:
 
 Column bench, `signoff sim signoff/holsram16.toml column --corner C`,
 extracted column (the old amplifier on its own layout, the new one on the
-layout drawn for it), nominal sample:
+layout drawn for it, with the SAE wire of the other columns at 2.7 fF
+each), nominal sample. Before the change the small-split reads were run
+on the old amplifier with SAE itself, its isolation gate, as the moment
+of sampling.
 
-| figure | before, ss_cold | after, ss_cold | after, tt |
-|---|---|---|---|
-| t_sense_ns (sae 50 % to DOUT 50 %) | 0.748 | 0.936 | 0.544 |
-| DOUT 50 % after E1, read 3 (ns) | 1.880 | 1.975 | 1.163 |
-| t_window_ns | 1.016 | 0.914 | 1.548 |
-| t_develop_ns | 0.150 | 0.194 | 0.086 |
-| split_at_sae_mv | | 93.7 | 97.9 |
-| small_split_errors | | 0 | 0 |
-| read_errors, hold_errors | 0, 0 | 0, 0 | 0, 0 |
+| figure | before, ss_cold | after, ss_cold | before, tt | after, tt |
+|---|---|---|---|---|
+| small-split reads, split at sampling (mV) | 148.7, 91.8, 90.1 | 140.5, 107.5, 94.3 | | 133.9, 102.4, 94.2 |
+| small_split_errors | 1 (read 16) | 0 | | 0 |
+| t_sense_ns (sae 50 % to DOUT 50 %) | 0.748 | 0.902 | 0.387 | 0.531 |
+| DOUT 50 % after E1, read 3 (ns) | 1.880 | 1.862 | 1.066 | 1.107 |
+| t_window_ns | 1.016 | 0.835 | 1.610 | 1.505 |
+| t_develop_ns | 0.150 | 0.192 | 0.057 | 0.086 |
+| read_errors, hold_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+sae reaches the amplifiers about 0.18 ns earlier at ss_cold, since SAE
+carries less, so DOUT of read 3 settles 18 ps earlier than before there
+and 41 ps later at tt, although sae to DOUT grew by 0.15 ns.
 
 In 30 mismatch samples at ss_cold on the extracted column
 (`signoff sim signoff/holsram16.toml column --corner ss_cold --samples
-30`), every read was right: small_split_errors 0 with split_at_sae_mv
-from 89.8 to 98.4 (sigma 2.25), read_errors and hold_errors 0, and
-t_sense_ns from 0.906 to 0.961.
+30`, SAE wire of the other columns still at the earlier 7.4 fF each),
+every read was right: small_split_errors 0 with split_at_sae_mv from
+89.8 to 98.4 (sigma 2.25), read_errors and hold_errors 0, and t_sense_ns
+from 0.906 to 0.961. Five samples at fs_cold and five at sf_hot
+(`--corner fs_cold,sf_hot --samples 5`) gave no error either, with
+split_at_sae_mv from 84.6 to 103.4 and from 95.5 to 101.0.

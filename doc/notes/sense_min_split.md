@@ -1,0 +1,28 @@
+# Smallest split read right
+
+The column bench reads the far cell with sae at split_target, and
+`make sense-min-split JOBS=2` halves split_target six times from 100 mV at
+ss_cold, fs_cold and sf_hot, at the nominal sample on the extracted column
+(benches/sense_min_split.tcl). A step passes when its three small-split
+reads are right, and the figure is the split at ISO 50 % that the smallest
+passing step reached.
+
+| corner | sense_min_split_mv | steps (split_target: split reached) |
+|---|---|---|
+| ss_cold | 11.7 at most | 50: 44.0, 25: 22.5, 12.5: 11.7; at 6.2 mV the deck could not aim read 16 |
+| fs_cold | 1.5 | every step passed, down to 1.6: 1.5 |
+| sf_hot | 1.5 | every step passed, down to 1.6: 1.5 |
+
+At ss_cold the step at 6.2 mV stopped with the deck's own error: the
+split of read 12 reaches 6 mV so soon after E0 that read 16's sae clock
+edge would have to come more than 1 ns before E0. The figure there is an
+upper bound.
+
+At the nominal sample only the drawn latch's asymmetry and the kick of
+the isolation edge act, so these figures say how symmetric the drawn
+amplifier is, not what it reads under mismatch. The mismatch samples of
+the sign-off run (sense_100mv) hold the amplifier to 100 mV.
+
+The runs were made with the column drawn for the local sae buffer and
+the SAE wire of the other columns at 2.7 fF each. The first search at
+ss_cold, on the schematic column, passed every step down to 2.8 mV.
