@@ -26,9 +26,10 @@ drives the isolation gates, and FIRE = SAE and ISO (a NAND and an
 inverter) drives the tail and the set and reset gating. On the rise the
 tail starts two gates after ISO has cut the isolation. On the fall the
 NAND stops the tail at once, while ISO's pull-down (0.42 / 0.3 um) is
-weak, so the isolation reconnects the latch nodes 40 to 105 ps after the
-tail has stopped (tail_lead_ps of the amplifier bench, 10 samples at each
-of ss_cold, fs_cold and sf_hot). SAE now carries one inverter and one NAND
+weak, so the isolation reconnects the latch nodes 39 to 101 ps after the
+tail has stopped (tail_lead_ps of `make senseamp`, the amplifier alone on
+a 30 fF pair, 10 mismatch samples at each of ss_cold, fs_cold and sf_hot;
+every read of a 88 to 97 mV split was right). SAE now carries one inverter and one NAND
 input per amplifier, about 4 fF against about 12 fF before, so its edge
 reaches the amplifiers 0.1 ns earlier at ss_cold.
 
