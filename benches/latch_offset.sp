@@ -45,27 +45,18 @@ Cbls   bls     VSS  8.7f
 Cblbs  blbs    VSS  8.7f
 
 * ---------------------------------------------------------------- other columns
-* The other 14 amplifiers on SAE, their bitlines 100 mV apart so that each
-* resolves at once, and SAE wire of 15 columns (the drawn one brings its
-* own).
-Vbll   bll     0 {vdd}
-Vblbl  blbl_s  0 {vdd - 0.1}
-Rblbl  blbl_s  blbl  1k
-Xl1    bll blbl SAE doutl1  VDD VSS holsram16_senseamp
-Xl2    bll blbl SAE doutl2  VDD VSS holsram16_senseamp
-Xl3    bll blbl SAE doutl3  VDD VSS holsram16_senseamp
-Xl4    bll blbl SAE doutl4  VDD VSS holsram16_senseamp
-Xl5    bll blbl SAE doutl5  VDD VSS holsram16_senseamp
-Xl6    bll blbl SAE doutl6  VDD VSS holsram16_senseamp
-Xl7    bll blbl SAE doutl7  VDD VSS holsram16_senseamp
-Xl8    bll blbl SAE doutl8  VDD VSS holsram16_senseamp
-Xl9    bll blbl SAE doutl9  VDD VSS holsram16_senseamp
-Xl10   bll blbl SAE doutl10 VDD VSS holsram16_senseamp
-Xl11   bll blbl SAE doutl11 VDD VSS holsram16_senseamp
-Xl12   bll blbl SAE doutl12 VDD VSS holsram16_senseamp
-Xl13   bll blbl SAE doutl13 VDD VSS holsram16_senseamp
-Xl14   bll blbl SAE doutl14 VDD VSS holsram16_senseamp
-Csae   SAE     VSS  111f
+* SAE pins of the other 14 amplifiers, the gates of their sae buffers
+* (SAEN inverter 0.42 and 0.84, NAND 0.84 and 1.26 in holsram16_senseamp)
+* as fingers with their drains and sources on the rails, and SAE wire of
+* 15 columns at 2.69 fF each, as extracted from the drawn one (which
+* brings its own). With 14 amplifiers in full (and 111 fF of wire) the
+* run at tt took 61 s against 10 s, and its flip points lay within
+* 0.15 mV of these.
+XMsp1  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=5.88  L=0.15 nf=14 ad=1.7052 as=1.7052 pd=12.34 ps=12.34
+XMsp2  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=11.76 L=0.15 nf=14 ad=3.4104 as=3.4104 pd=24.1  ps=24.1
+XMsn1  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=11.76 L=0.15 nf=14 ad=3.4104 as=3.4104 pd=24.1  ps=24.1
+XMsn2  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=17.64 L=0.15 nf=14 ad=5.1156 as=5.1156 pd=35.86 ps=35.86
+Csae   SAE     VSS  40.4f
 
 * ---------------------------------------------------------------- dout loads
 * kit flip-flop D pin and wire, as in the macro benches
@@ -81,11 +72,11 @@ save v(doutx) v(douts) v(xdut.xcol_xsa_sa) v(xdut.xcol_xsa_sab) v(xsch.xsa.sa) v
 
 * Each run holds BL - BLB at one value for each column and fires sae
 * once (50 % at 0.6 ns at tt). The decision is the sign of SA - SAB at
-* 1.8 ns rather than dout, which near the flip point waits for the latch
+* 2.5 ns rather than dout, which near the flip point waits for the latch
 * nodes to part; the ends of the bracket must also give the full dout.
-* The bracket is halved 11 times, to 0.15 mV. With 20 ps steps the flip
-* point moved by up to 0.9 mV against 5 ps; 10 ps keeps it within one
-* halving.
+* The bracket is halved 11 times, to 0.15 mV. Note that at ff_hot the
+* extracted flip point moves by up to 1.5 mV with the step limit (2 to
+* 20 ps) and reltol, with no trend; the schematic's does not move.
 let common = supply - 0.05
 let range = 0.15
 let low_x = -range
@@ -116,7 +107,7 @@ while step lt steps
   alter vbls dc = $&value
   let value = common - split_s / 2
   alter vblbs dc = $&value
-  tran 5p 1.8n 0 10p
+  tran 5p 2.5n 0 10p
   let last = length(time) - 1
   let one_x = v(xdut.xcol_xsa_sa)[last] gt v(xdut.xcol_xsa_sab)[last]
   let one_s = v(xsch.xsa.sa)[last] gt v(xsch.xsa.sab)[last]
