@@ -258,10 +258,10 @@ proc holsram16_senseamp {width x_bl x_blb} {
     # column, NMOS, PMOS, PMOS width, NMOS and PMOS strip nets left to right
     set band {
         -2 output_n     output_p     1.68 {DOUT VSS}  {DOUT VDD}
-        -1 latch_qb_n1  latch_qb_p1  0.42 {QB nqb}    {QB VDD}
-         0 latch_qb_n2  latch_qb_p2  0.42 {nqb VSS}   {VDD QB}
-         1 latch_q_n2   latch_q_p2   0.42 {VSS nq}    {Q VDD}
-         2 latch_q_n1   latch_q_p1   0.42 {nq Q}      {VDD Q}
+        -1 latch_qb_n1  latch_qb_p1  0.84 {QB nqb}    {QB VDD}
+         0 latch_qb_n2  latch_qb_p2  0.84 {nqb VSS}   {VDD QB}
+         1 latch_q_n2   latch_q_p2   0.84 {VSS nq}    {Q VDD}
+         2 latch_q_n1   latch_q_p1   0.84 {nq Q}      {VDD Q}
     }
     foreach {column n p p_width n_nets p_nets} $band {
         set x [expr {$middle + $column}]
