@@ -1,0 +1,77 @@
+# Sense amplifier latch: built-in offset of the drawn layout
+
+With BL and BLB held apart by DC sources, the schematic amplifier flips at
+0 mV and the drawn one only when BL sits 28 to 35 mV under BLB. The two
+latch pairs were drawn side by side in one orientation between dummies,
+each with its drain on the left. SAB's drain strip then lay between the
+TAIL strips of both devices and SA's beside a dummy, so SAB coupled
+0.73 fF to TAIL against 0.36 fF for SA. The two cross-overs also ran on
+different metals (SAB onto the A gates in metal2, SA onto the B gates over
+metal3). When the tail turns on, TAIL falls and drags SAB down further than
+SA, so SA wins a tie.
+
+## Fix
+
+The latch is drawn mirrored about the centre line. Each pair has its
+sources inside and its drains outside, with a dummy of the same size on
+the outer side. The tail is two 2.0/0.15 halves on one shared TAIL strip at
+the centre. SA and SAB are metal2 lines at equal distance from the centre
+from the sensing band to the isolation, and both cross-overs are metal1 of
+the same length (1.445 um), 0.95 um from their rows. FIRE (SAE before the
+local sae buffer) comes down on both sides. The two cross-overs cannot
+share one height, and the lower one (SA) sits nearer the NMOS row and its
+TAIL strips. This leaves SA 0.02 fF more on TAIL than SAB and a few
+millivolts of offset. On the 2.0/0.5 latch, swapping the two heights
+moved the offset at tt from +1.0 mV to -1.3 mV.
+
+The latch_offset bench (benches/latch_offset.sp) measures the flip point
+of the extracted column and of the schematic twin in one deck, by a
+fixed-count bisection of BL - BLB, and prints the difference. The row
+latch_offset holds it within 10 mV at every corner. The planted fault
+tests/faults/latch_asymmetric.patch draws the pairs side by side again.
+
+## Figures
+
+`signoff sim signoff/holsram16.toml latch_offset --corner C`, offset_mv,
+with the bench as committed (the other columns' SAE pins those of the
+local sae buffer, also for the two runs on the 2.0/0.5 latch). The
+schematic's flip point is within 0.07 mV of 0 in every run.
+
+| layout | schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pairs side by side | latch 2.0/0.5 | -35.4 | -27.8 | -28.1 |
+| mirrored | latch 2.0/0.5 | 1.17 | 0.88 | -1.76 |
+| mirrored | local sae buffer, latch 3.36/0.3 | 3.22 | 2.64 | 0.15 |
+| pairs side by side (planted fault) | local sae buffer, latch 3.36/0.3 | -21.5 | -15.7 | -36.6 |
+
+On the final layout sf_hot gives 2.78 mV and fs_cold 2.93 mV. The
+planted fault passes DRC and LVS.
+
+Extracted coupling of the latch nodes to TAIL (fF):
+
+| layout | SA | SAB |
+|---|---|---|
+| pairs side by side, latch 2.0/0.5 | 0.360 | 0.727 |
+| mirrored, latch 2.0/0.5 | 0.312 | 0.295 |
+| mirrored, latch 3.36/0.3 | 0.595 | 0.571 |
+
+## Decision time, step and cost
+
+The bench first took dout at 1.5 ns as the decision. Near the flip point
+both latch nodes of the 2.0/0.5 latch sat near 0.7 V for up to 3 ns at
+ss_cold before they parted, while both set and reset inputs of the dout
+latch were low, so a late latch read as 0 and the flip point moved by
+5 mV. It now takes the sign of SA - SAB at 2.5 ns, and checks the full
+dout only at the ends of the bracket. On the 3.36/0.3 latch the sign at
+1.5, 1.8 and 4 ns gave the same flip points at ss_cold.
+
+Against a 5 ps step limit, 10 ps kept the flip points at tt and ss_cold
+within one halving (0.15 mV). At ff_hot the extracted flip point moved
+between 1.0 and 3.7 mV over step limits of 2 to 20 ps and reltol of
+1e-3 and 1e-5, with no trend, while the schematic's stayed put, so the
+extracted figure carries about 1.5 mV of numerical spread there.
+
+Each corner runs 13 transients of 2.5 ns: 3445 time points, 9 to 16 s of
+ngspice time and 277 MB. The first version, with the other 14 amplifiers
+in full as the SAE load, took 61 s at tt for flip points within 0.15 mV
+of the present ones.
