@@ -3,7 +3,7 @@ holsram16 latch offset: drawn column against the schematic, DC-held bitlines
 * latch_offset.sp: sense amplifier flip point, extracted and schematic
 * ============================================================================
 * holsram16_column is the drawn column from the sign-off cell list; its
-* schematic twin and the amplifiers come from the spice folder.
+* schematic twin comes from the spice folder.
 .include ../spice/holsram16_colsch.sp
 
 .csparam supply = {vdd}
@@ -40,9 +40,9 @@ Xdut   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 Xsch   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +      VDD VSS VSS VSS SAE douts bls blbs VDD VSS holsram16_colsch
 
-* bitline wire of a schematic column, as in the core
-Cbls   bls     VSS  8.7f
-Cblbs  blbs    VSS  8.7f
+* bitline wire of a schematic column, as extracted from the drawn one
+Cbls   bls     VSS  11.3f
+Cblbs  blbs    VSS  11.3f
 
 * ---------------------------------------------------------------- other columns
 * SAE pins of the other 14 amplifiers, the gates of their sae buffers

@@ -41,8 +41,8 @@ schematic's flip point is within 0.07 mV of 0 in every run.
 |---|---|---|---|---|
 | pairs side by side | latch 2.0/0.5 | -35.4 | -27.8 | -28.1 |
 | mirrored | latch 2.0/0.5 | 1.17 | 0.88 | -1.76 |
-| mirrored | local sae buffer, latch 3.36/0.3 | 3.22 | 2.64 | 0.15 |
-| pairs side by side (planted fault) | local sae buffer, latch 3.36/0.3 | -21.5 | -15.7 | -36.6 |
+| mirrored | local sae buffer, latch 3.36/0.3 | 3.22 | 2.64 | 1.32 |
+| pairs side by side (planted fault) | local sae buffer, latch 3.36/0.3 | -21.5 | -15.7 | -36.8 |
 
 On the final layout sf_hot gives 2.78 mV and fs_cold 2.93 mV. The
 planted fault passes DRC and LVS.
@@ -69,9 +69,11 @@ Against a 5 ps step limit, 10 ps kept the flip points at tt and ss_cold
 within one halving (0.15 mV). At ff_hot the extracted flip point moved
 between 1.0 and 3.7 mV over step limits of 2 to 20 ps and reltol of
 1e-3 and 1e-5, with no trend, while the schematic's stayed put, so the
-extracted figure carries about 1.5 mV of numerical spread there.
+extracted figure carries about 1.5 mV of numerical spread there (a change
+of the schematic twin's bitline load alone moved it from 0.15 to
+1.32 mV).
 
-Each corner runs 13 transients of 2.5 ns: 3445 time points, 9 to 16 s of
+Each corner runs 13 transients of 2.5 ns: 3445 time points, 8 to 14 s of
 ngspice time and 277 MB. The first version, with the other 14 amplifiers
 in full as the SAE load, took 61 s at tt for flip points within 0.15 mV
 of the present ones.
