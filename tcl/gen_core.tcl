@@ -9,7 +9,7 @@ set drawn   15
 set kit     sky130_fd_sc_hd
 
 # Wire loads of a schematic column (fF), as extracted from the drawn one
-# (the total of every capacitor on the net, layout of commit e2a2230):
+# (the total of every capacitor on the net, layout of commit efc00fb):
 # each bitline, its share of each wordline and control line, its dout, and
 # the nets inside its sense amplifier
 set bitline_ff   11.4
@@ -18,8 +18,8 @@ set control_ff   {pre_b_i 1.7 sae_i 2.7 wden_i 1.65}
 set dout_ff      1.24
 set amplifier_ff {
     sa 6.45  sab 6.45  tail 2.19  iso 4.19  saen 2.01  fireb 2.88  fire 12.06
-    nfire 0.66  ra 2.09  rb 2.09  resb 3.24  setb 3.45  nres 0.58  nset 0.58
-    q 2.27  qb 3.07  nq 0.51  nqb 0.50
+    nfire 0.66  ra 2.09  rb 2.09  resb 3.26  setb 3.47  nres 0.58  nset 0.58
+    q 2.56  qb 3.37  nq 0.51  nqb 0.50
 }
 
 # Each amplifier net must be a net of the amplifier's schematic: a load on
