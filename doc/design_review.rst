@@ -241,3 +241,111 @@ stopped working and no missed row, so they changed nothing in the design.
 They showed one figure that signoff could not judge: method gaps under
 0.3 mV, which it takes for a figure printed without its unit's prefix; the
 snm bench now declares method_gap_mv as printed in mV.
+
+5 Review of the second and third landings
+=========================================
+
+The landings up to commit 7ae8691 were read and partly re-run by a review
+that had no part in the design: the column bench with sae moved early, a
+DC-held latch deck on the extracted and schematic column, the access and
+pattern decks with ngspice's statistics, held-out cases of the model, the
+flow, and `.ci/run` on two cores. Its findings are given in the following
+table. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Column bench at ss_cold with sae 0.85 ns earlier (182 mV at sae):
+       4 of 8 reads wrong on the drawn column. The slow global sae edge
+       turned the tail on while the isolation still conducted, so both
+       latch nodes fell with the bitlines, and every read rested on a
+       full bitline swing.
+     - high
+     - @M1_FIX@
+     - @M1_COVER@
+   * - M2
+     - The drawn latch flipped only beyond -38 mV with BL and BLB held
+       apart at tt, where the schematic flips at 0 mV: SA coupled 0.36 fF
+       to TAIL against 0.73 fF for SAB, and the two cross-overs ran on
+       different metals.
+     - medium
+     - @M2_FIX@
+     - @M2_COVER@
+   * - M3
+     - The read window is a race between two unrelated delay chains, and
+       cell current sets 0.15 ns of the access at ss_cold.
+     - medium
+     - Replica-bitline sense enable and a wordline path that tracks the
+       address, planned for the self-timed read, once M1 and M2 hold.
+       Not built in this landing.
+     - signoff/pending (the self-timed read is not built yet).
+   * - M4
+     - The model's input window ended at E0 + hold, before E0 where the
+       hold time is negative: a change 0.1 ns before E0 gave the new word
+       with no X.
+     - medium
+     - The window ends at E0 + max(hold, 0).
+     - tests/test_macro_model.tcl: a table with hold -0.08 ns and a din
+       change 0.05 ns before E0 (X), and 0.03 ns after it (the old word);
+       the first case fails on the former model.
+   * - M5
+     - No clock uncertainty and no output constraints in the controller's
+       SDC; 0.1 ns of uncertainty made setup fail by 0.018 ns.
+     - medium
+     - Setup uncertainty 0.1 ns, hold 0.05 ns; sae and pre_b at their
+       pins 1.0 ns after clk, wlen and wden 1.4 ns, ready 0.4 ns before
+       the next edge (doc/notes/flow_output_constraints.md). we_q moved
+       behind the enable clock gate with wden, so we has one hold
+       requirement.
+     - flow bench: flow_setup_slack, flow_hold_slack, flow_violations
+       with these constraints.
+   * - M6
+     - The README's and datasheet's tt setup, hold and minimum period did
+       not follow from the committed timing table.
+     - low
+     - The tables are typed out by tcl/gen_timing_docs.tcl from a sign-off
+       run and the committed table.
+     - @M6_COVER@
+   * - M7
+     - `make pattern` exited 0 on a clean clone while its tt run was
+       stopped by the kernel: the pipe into tee dropped the status.
+     - low
+     - @M7_FIX@
+     - @M7_COVER@
+   * - M8
+     - The model was compared with the macro on grid points at four of
+       the five corners only.
+     - low
+     - @M8_FIX@
+     - @M8_COVER@
+   * - M9
+     - The schematic columns carried no wire load inside the sense
+       amplifier or on dout: dout15 (drawn) settled 0.26 ns after dout0
+       at ss_cold.
+     - low
+     - Every net of the amplifier in the fifteen schematic columns and
+       their dout carry the drawn column's extracted wire capacitance
+       (generators of the core).
+     - @M9_COVER@
+   * - M10
+     - In a write, wden fell 0.5 ns before the wordline, which left the
+       row open on undriven bitlines.
+     - low
+     - The controller closes a write's row at E1 and holds wden to E2
+       (doc/notes/write_wordline_wden.md).
+     - access bench: t_wl_wden_ns, row wordline_before_wden at every
+       corner (2.19 ns at tt).
+   * - M11
+     - CI took 56 and 61 minutes on 8 cores, and on 2 cores `.ci/run`
+       failed after 121 minutes (the flow bench timed out beside the
+       model bench's block decks).
+     - high
+     - @M11_FIX@
+     - @M11_COVER@
