@@ -55,6 +55,26 @@ save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(d_q8) v(d_q9) v(d_q10) v(d_q11) v(d_q12) v(d_q13) v(d_q14) v(d_q15)
 tran 20p 121.01n 0 20p
 
+* start state in every cell and dout latch
+.include core_initial_check.sp
+
+* every node that the deck saves must be a vector: ngspice drops a missing
+* one from save without a word
+foreach node clk xcore.sae_i xcore.bl15 xcore.blb15 xcore.pre_b_i xcore.wlen_i
++ xcore.a_i0 xcore.a_i1 xcore.a_i2 xcore.a_i3 dout0 dout1 dout2 dout3 dout4
++ dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6
++ xcore.wl7 xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13
++ xcore.wl14 xcore.wl15 a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6
++ d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
+  let found = 0
+  let found = length(v($node))
+  if found eq 0
+    echo "Error: access: no node $node in the netlist"
+    quit 1
+  end
+end
+
 * read check, just before the next access
 let read_errors = 0
 let k = 0

@@ -48,6 +48,21 @@ save v(clk) i(vddc) i(vddm)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 50p 91.01n 0 50p
 
+* start state in every cell and dout latch
+.include core_initial_check.sp
+
+* every node that the deck saves must be a vector: ngspice drops a missing
+* one from save without a word
+foreach node clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ dout10 dout11 dout12 dout13 dout14 dout15
+  let found = 0
+  let found = length(v($node))
+  if found eq 0
+    echo "Error: power: no node $node in the netlist"
+    quit 1
+  end
+end
+
 * read check, just before the next access
 let read_errors = 0
 let k = 0

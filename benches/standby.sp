@@ -46,6 +46,20 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 save v(clk) i(vddc) i(vddm) v(xcore.pre_b_i) v(xcore.wl5) v(xcore.wl10)
 tran 100p 99.01n 0 100p
 
+* start state in every cell and dout latch
+.include core_initial_check.sp
+
+* every node that the deck saves must be a vector: ngspice drops a missing
+* one from save without a word
+foreach node clk xcore.pre_b_i xcore.wl5 xcore.wl10
+  let found = 0
+  let found = length(v($node))
+  if found eq 0
+    echo "Error: standby: no node $node in the netlist"
+    quit 1
+  end
+end
+
 * the last access ends at 50 ns and the clock stops at 53 ns
 meas tran ctrl_amps avg i(vddc) from=79n to=99n
 meas tran core_amps avg i(vddm) from=79n to=99n

@@ -194,9 +194,56 @@ Ctwire TDOUT  VSS  10f
 set num_threads=1
 save v(clk) v(temp_probe) v(vdd) v(wl15) v(sae) v(bl) v(blb) v(tbl) v(tblb)
 + v(dout) v(tdout) v(xdut.xcol_xr15_q) v(xtwin.xr15.q)
+* the nodes of the nodesets and initial conditions, for the check below
+save v(xdut.xcol_xr0_q) v(xdut.xcol_xr0_qb) v(xdut.xcol_xr1_q)
++ v(xdut.xcol_xr1_qb) v(xdut.xcol_xr2_q) v(xdut.xcol_xr2_qb)
++ v(xdut.xcol_xr3_q) v(xdut.xcol_xr3_qb) v(xdut.xcol_xr4_q)
++ v(xdut.xcol_xr4_qb) v(xdut.xcol_xr5_q) v(xdut.xcol_xr5_qb)
++ v(xdut.xcol_xr6_q) v(xdut.xcol_xr6_qb) v(xdut.xcol_xr7_q)
++ v(xdut.xcol_xr7_qb) v(xdut.xcol_xr8_q) v(xdut.xcol_xr8_qb)
++ v(xdut.xcol_xr9_q) v(xdut.xcol_xr9_qb) v(xdut.xcol_xr10_q)
++ v(xdut.xcol_xr10_qb) v(xdut.xcol_xr11_q) v(xdut.xcol_xr11_qb)
++ v(xdut.xcol_xr12_q) v(xdut.xcol_xr12_qb) v(xdut.xcol_xr13_q)
++ v(xdut.xcol_xr13_qb) v(xdut.xcol_xr14_q) v(xdut.xcol_xr14_qb)
++ v(xdut.xcol_xr15_qb) v(xtwin.xr0.q) v(xtwin.xr0.qb) v(xtwin.xr1.q)
++ v(xtwin.xr1.qb) v(xtwin.xr2.q) v(xtwin.xr2.qb) v(xtwin.xr3.q)
++ v(xtwin.xr3.qb) v(xtwin.xr4.q) v(xtwin.xr4.qb) v(xtwin.xr5.q)
++ v(xtwin.xr5.qb) v(xtwin.xr6.q) v(xtwin.xr6.qb) v(xtwin.xr7.q)
++ v(xtwin.xr7.qb) v(xtwin.xr8.q) v(xtwin.xr8.qb) v(xtwin.xr9.q)
++ v(xtwin.xr9.qb) v(xtwin.xr10.q) v(xtwin.xr10.qb) v(xtwin.xr11.q)
++ v(xtwin.xr11.qb) v(xtwin.xr12.q) v(xtwin.xr12.qb) v(xtwin.xr13.q)
++ v(xtwin.xr13.qb) v(xtwin.xr14.q) v(xtwin.xr14.qb) v(xtwin.xr15.qb)
++ v(xdut.xcol_xsa_q) v(xdut.xcol_xsa_qb) v(xtwin.xsa.q) v(xtwin.xsa.qb)
 * print step and step limit, as compared in doc/notes/step_settings.md
 let step = 20p
 tran $&step 42n 0 $&step
+
+* every node that a nodeset, an initial condition or a save names must be a
+* vector: ngspice only warns of a nodeset on a missing node, and drops a
+* missing one from save without a word
+foreach node clk temp_probe vdd wl15 sae bl blb tbl tblb dout tdout
++ xdut.xcol_xr0_q xdut.xcol_xr0_qb xdut.xcol_xr1_q xdut.xcol_xr1_qb
++ xdut.xcol_xr2_q xdut.xcol_xr2_qb xdut.xcol_xr3_q xdut.xcol_xr3_qb
++ xdut.xcol_xr4_q xdut.xcol_xr4_qb xdut.xcol_xr5_q xdut.xcol_xr5_qb
++ xdut.xcol_xr6_q xdut.xcol_xr6_qb xdut.xcol_xr7_q xdut.xcol_xr7_qb
++ xdut.xcol_xr8_q xdut.xcol_xr8_qb xdut.xcol_xr9_q xdut.xcol_xr9_qb
++ xdut.xcol_xr10_q xdut.xcol_xr10_qb xdut.xcol_xr11_q xdut.xcol_xr11_qb
++ xdut.xcol_xr12_q xdut.xcol_xr12_qb xdut.xcol_xr13_q xdut.xcol_xr13_qb
++ xdut.xcol_xr14_q xdut.xcol_xr14_qb xdut.xcol_xr15_q xdut.xcol_xr15_qb
++ xtwin.xr0.q xtwin.xr0.qb xtwin.xr1.q xtwin.xr1.qb xtwin.xr2.q xtwin.xr2.qb
++ xtwin.xr3.q xtwin.xr3.qb xtwin.xr4.q xtwin.xr4.qb xtwin.xr5.q xtwin.xr5.qb
++ xtwin.xr6.q xtwin.xr6.qb xtwin.xr7.q xtwin.xr7.qb xtwin.xr8.q xtwin.xr8.qb
++ xtwin.xr9.q xtwin.xr9.qb xtwin.xr10.q xtwin.xr10.qb xtwin.xr11.q
++ xtwin.xr11.qb xtwin.xr12.q xtwin.xr12.qb xtwin.xr13.q xtwin.xr13.qb
++ xtwin.xr14.q xtwin.xr14.qb xtwin.xr15.q xtwin.xr15.qb xdut.xcol_xsa_q
++ xdut.xcol_xsa_qb xtwin.xsa.q xtwin.xsa.qb
+  let found = 0
+  let found = length(v($node))
+  if found eq 0
+    echo "Error: model column: no node $node in the netlist"
+    quit 1
+  end
+end
 
 * reads: wordline 50 % to a 100 mV split, sae 50 % to each dout's 50 %,
 * and clk 50 % at E3 to both bitlines of the drawn column within 50 mV

@@ -105,6 +105,21 @@ save v(clk) v(temp_probe) v(vddm)
 let step = 20p
 tran $&step 50.01n 0 $&step
 
+* start state in every cell and dout latch
+.include ../core_initial_check.sp
+
+* every node that the deck saves must be a vector: ngspice drops a missing
+* one from save without a word
+foreach node clk temp_probe vddm dout0 dout1 dout2 dout3 dout4 dout5 dout6
++ dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+  let found = 0
+  let found = length(v($node))
+  if found eq 0
+    echo "Error: macro: no node $node in the netlist"
+    quit 1
+  end
+end
+
 * each read: clk 50 % at E0 to the last dout bit that moves, and every
 * bit against the word before sae and just before the next access
 compose reads values 2 3
