@@ -25,11 +25,38 @@ set supplies {1.62 1.98}
 set temperatures {-40 125}
 set blocks   {capture column path}
 
-# Three block runs at a time (0.6 to 1.0 GB each), then the macro run alone
-# (2.9 GB), so that the bench holds no more than the 3.3 GB a job on which
-# the Makefile's job count is based. The planted sense fault reruns this
-# bench alone at ss_cold, on an otherwise idle machine.
-set jobs 3
+# Block runs side by side (0.6 to 1.0 GB each), as many as the cores that
+# the bench may use (nproc follows CPU affinity) and the memory hold, at
+# most three, then the macro run alone (2.9 GB), so that the bench holds no
+# more than the 3.3 GB a job on which the Makefile's job count is based.
+# The planted sense fault reruns this bench alone at ss_cold.
+# signoff sets OMP_NUM_THREADS for ngspice, which nproc would return
+proc block_jobs {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]
+            || ![string is integer -strict $cores]} {
+        set cores 1
+    }
+    set memory $cores
+    if {![catch {open /proc/meminfo r} channel]} {
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^MemAvailable:\s+([0-9]+) kB} $text -> kilobytes]} {
+            set memory [expr {$kilobytes / 1100000}]
+        }
+    }
+    return [expr {max(1, min(3, $cores, $memory))}]
+}
+set jobs [block_jobs]
+
+# MODEL_BENCH_GRID=full runs the block decks at all four grid points even
+# where the corner sits on one (make model-table)
+set full_grid 0
+if {[info exists ::env(MODEL_BENCH_GRID)] && $::env(MODEL_BENCH_GRID) ne ""} {
+    if {$::env(MODEL_BENCH_GRID) ne "full"} {
+        fail "MODEL_BENCH_GRID is '$::env(MODEL_BENCH_GRID)', not full"
+    }
+    set full_grid 1
+}
 
 # MODEL_BENCH_STEP sets every deck's print step and step limit, for the
 # comparisons that chose each deck's own
@@ -79,6 +106,31 @@ set temp    $::env(SIGNOFF_TEMP)
 set folder  [file normalize $::env(SIGNOFF_DIR)]
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 
+# A corner on a grid point takes every table entry from that point: the
+# bilinear weights of the other three are exactly zero there, so only that
+# point's block decks run. Elsewhere all four run.
+proc on_grid {value lines} {
+    foreach line $lines {
+        if {abs($value - $line) < 1e-9} {
+            return $line
+        }
+    }
+    return ""
+}
+set grid_vdd  [on_grid $vdd $supplies]
+set grid_temp [on_grid $temp $temperatures]
+if {!$full_grid && $grid_vdd ne "" && $grid_temp ne ""} {
+    set points [list [list $grid_vdd $grid_temp]]
+} else {
+    set points {}
+    foreach supply $supplies {
+        foreach temperature $temperatures {
+            lappend points [list $supply $temperature]
+        }
+    }
+}
+note "block decks at [join [lmap point $points {format "%s V, %s C" {*}$point}] {; }], $jobs at a time"
+
 # ----------------------------------------------------------------------------
 # Headers of the grid points
 # ----------------------------------------------------------------------------
@@ -101,14 +153,13 @@ proc point_name {supply temperature} {
     return [format "%sv_%sc" $supply $temperature]
 }
 
-foreach supply $supplies {
-    foreach temperature $temperatures {
-        set text [regsub {(?m)^\.temp\s+\S+\s*$} $header ".temp $temperature"]
-        set text [regsub {(?m)^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$supply"]
-        set channel [open [file join $folder header_[point_name $supply $temperature].spice] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
+foreach point $points {
+    lassign $point supply temperature
+    set text [regsub {(?m)^\.temp\s+\S+\s*$} $header ".temp $temperature"]
+    set text [regsub {(?m)^\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$supply"]
+    set channel [open [file join $folder header_[point_name $supply $temperature].spice] w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 # ----------------------------------------------------------------------------
@@ -154,12 +205,11 @@ proc place_deck {block name header_path} {
 set queue {}
 set macro_job [list macro $vdd $temp [place_deck macro macro [file normalize $::env(SIGNOFF_HEADER)]]]
 foreach block $blocks {
-    foreach supply $supplies {
-        foreach temperature $temperatures {
-            set point [point_name $supply $temperature]
-            lappend queue [list $block $supply $temperature [place_deck $block ${block}_$point \
-                [file join $folder header_$point.spice]]]
-        }
+    foreach point $points {
+        lassign $point supply temperature
+        set name [point_name $supply $temperature]
+        lappend queue [list $block $supply $temperature [place_deck $block ${block}_$name \
+            [file join $folder header_$name.spice]]]
     }
 }
 
@@ -269,29 +319,76 @@ proc results {block supply temperature} {
     return $figures
 }
 
-# table rows of this process
+# table rows of this process, from the points run
 set rows {}
 set lines {}
-foreach supply $supplies {
-    foreach temperature $temperatures {
-        set figures [dict merge \
-            [results path $supply $temperature] \
-            [results column $supply $temperature] \
-            [results capture $supply $temperature]]
-        foreach name {read_errors write_errors} {
-            if {[dict get $figures $name] != 0} {
-                fail "the column deck gave $name = [dict get $figures $name] at $supply V, $temperature C"
-            }
+foreach point $points {
+    lassign $point supply temperature
+    set figures [dict merge \
+        [results path $supply $temperature] \
+        [results column $supply $temperature] \
+        [results capture $supply $temperature]]
+    foreach name {read_errors write_errors} {
+        if {[dict get $figures $name] != 0} {
+            fail "the column deck gave $name = [dict get $figures $name] at $supply V, $temperature C"
         }
-        lappend rows [list $process $supply $temperature $figures]
-        lappend lines [timing_table::line $process $supply $temperature $figures]
     }
+    lappend rows [list $process [expr {double($supply)}] [expr {double($temperature)}] $figures]
+    lappend lines [timing_table::line $process $supply $temperature $figures]
 }
 set table [file join $folder holsram16_timing.tab]
 set channel [open $table w]
 puts $channel "# Rows of process $process from tcl/model_bench.tcl, corner $::env(SIGNOFF_CORNER)"
 puts $channel "# process  vdd_v  temp_c  [join $timing_table::fields {  }]"
 puts $channel [join $lines \n]
+close $channel
+
+# The model reads a full grid. On a grid point the other three rows come
+# from the committed table; their weights are zero, which is checked below
+# against the row run here.
+set model_rows $rows
+set model_lines $lines
+if {[llength $points] == 1} {
+    set committed [file join $root model holsram16_timing.tab]
+    if {[catch {timing_table::read $committed} found]} {
+        fail $found
+    }
+    foreach supply $supplies {
+        foreach temperature $temperatures {
+            if {$supply == $grid_vdd && $temperature == $grid_temp} {
+                continue
+            }
+            set match [lsearch -all -inline -exact -index 0 $found $process]
+            set match [lmap row $match {
+                if {[lindex $row 1] != $supply || [lindex $row 2] != $temperature} continue
+                set row
+            }]
+            if {[llength $match] != 1} {
+                fail "$committed holds [llength $match] rows of $process at $supply V, $temperature C, not one"
+            }
+            lappend model_rows [lindex $match 0]
+            lappend model_lines [timing_table::line {*}[lindex $match 0]]
+        }
+    }
+    set figures [lindex $rows 0 3]
+    foreach name $timing_table::fields {
+        if {[catch {timing_table::at $model_rows $process $vdd $temp $name} value]} {
+            fail $value
+        }
+        if {$value != [dict get $figures $name]} {
+            fail "$name at the grid point reads $value from the full grid against [dict get $figures $name] run"
+        }
+    }
+}
+set model_table [file join $folder model_input.tab]
+set channel [open $model_table w]
+puts $channel "# Table that the model reads, process $process, corner $::env(SIGNOFF_CORNER)"
+if {[llength $points] == 1} {
+    puts $channel "# Row at $grid_vdd V, $grid_temp C from this run; the other three, of zero"
+    puts $channel "# weight at the corner, from model/holsram16_timing.tab"
+}
+puts $channel "# process  vdd_v  temp_c  [join $timing_table::fields {  }]"
+puts $channel [join $model_lines \n]
 close $channel
 
 # ----------------------------------------------------------------------------
@@ -309,7 +406,7 @@ if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s holsram16_model
         -P holsram16_model_tb.PROCESS="$process" -o $image {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
 }
-if {[catch {exec vvp -n $image +vdd=$vdd +temp=$temp +holsram16_table=$table 2>@1} text]} {
+if {[catch {exec vvp -n $image +vdd=$vdd +temp=$temp +holsram16_table=$model_table 2>@1} text]} {
     fail "vvp: $text"
 }
 set channel [open [file join $folder model_tb.log] w]
@@ -337,7 +434,7 @@ puts [format "transistor_access_ns = %.4f" [expr {max([dict get $macro access_ns
 puts [format "model_read_errors = %d" [expr {int([dict get $model model_read_errors])}]]
 puts [format "transistor_read_errors = %d" [expr {int([dict get $macro read_errors_0] + [dict get $macro read_errors_1])}]]
 foreach name $timing_table::fields {
-    if {[catch {timing_table::at $rows $process $vdd $temp $name} value]} {
+    if {[catch {timing_table::at $model_rows $process $vdd $temp $name} value]} {
         fail $value
     }
     puts [format "%s = %.4f" $name $value]
