@@ -2,6 +2,7 @@
 # Makefile: builds, tests and sign-off of holsram16
 # ============================================================================
 CONFIG   := signoff/holsram16.toml
+SHELL    := /bin/bash
 TCLSH    ?= tclsh
 export TMPDIR := /tmp
 
@@ -12,7 +13,7 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 3300000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated layout test unit signoff pattern crossings plots clean
+.PHONY: all setup generated layout test unit signoff pattern model-table model-offgrid crossings plots clean
 
 all: setup generated ctrl-spice ctrl-cosim layout
 
@@ -62,11 +63,37 @@ test: all
 	if [ -n "$$CI_START" ]; then echo "CI wall time: $$(( ($$(date +%s) - CI_START) / 60 )) min"; fi; \
 	tail -n 1 build/unit.log; exit $$status
 
-# main job: checkerboard and its inverse at tt through d_cosim
+# main job: checkerboard and its inverse at tt, 1.8 V and 27 C through
+# d_cosim; it fails unless that run reads back all 512 bits
 pattern: all
 	mkdir -p build
-	signoff sim -j $(JOBS) $(CONFIG) pattern --corner tt | tee build/pattern.log
+	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) pattern --corner tt --at vdd=1.8 --at temp=27 \
+	  | tee build/pattern.log
 	@grep -E '^pattern .*bits_ok=' build/pattern.log | sed -E 's/^pattern ([^:]*):.*(bits_ok=[0-9.]+).*/\1: \2/'
+	@test "$$(grep -cE '^pattern .*bits_ok=' build/pattern.log)" = 1 \
+	  || { echo "make pattern: not one pattern run in build/pattern.log"; exit 1; }
+	@grep -qE '^pattern .*bits_ok=512([^0-9.]|\.0*([^0-9]|$$)|$$)' build/pattern.log \
+	  || { echo "make pattern: the run did not read back 512 bits"; exit 1; }
+
+# ---------------------------------------------------------------- model table
+# The model's whole timing table, every process at all four grid points,
+# from the model bench at each corner (its block decks at all four points
+# even where the corner sits on one), outside CI. The table names the commit
+# and date of the run.
+MODEL_TABLE_RUN := build/model-table
+MODEL_CORNERS   := tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+model-table: all
+	MODEL_BENCH_GRID=full signoff sim -j $(JOBS) $(CONFIG) model --corner $(MODEL_CORNERS) \
+	  --samples 0 --out $(MODEL_TABLE_RUN)
+	$(TCLSH) tcl/model_table.tcl $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $(MODEL_TABLE_RUN)
+
+# The model against the macro off the grid, ss at 1.8 V and 27 C, outside
+# CI; doc/notes/model_offgrid.md records the figures.
+model-offgrid: all
+	mkdir -p build
+	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) model --corner ss_cold --at vdd=1.8 --at temp=27 \
+	  --samples 0 --out build/model-offgrid | tee build/model-offgrid.log
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench once at the crossings of the ranges, outside
