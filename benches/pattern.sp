@@ -2,27 +2,35 @@ holsram16 pattern: checkerboard and inverse at 100 MHz, controller in d_cosim
 * ============================================================================
 * pattern.sp: whole core on transistors, controller through d_cosim
 * ============================================================================
-* The deck runs its analysis from dot cards: an Icarus run can't be
-* restarted, so a second analysis in the same ngspice session would find it
-* spent. Its .control block only sets a variable.
+* The deck runs one analysis, from its .control block and no dot card: an
+* Icarus run can't be restarted, and in batch mode a dot card's analysis
+* would run again after the block.
 .include ../spice/holsram16_core.sp
 
 .param vdd = 1.8
+.csparam half = {vdd/2}
 
 * supplies
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock, 400 MHz, through the source's own impedance
-Vclk   clk_s VSS PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
-Rclk   clk_s clk 100
+* bench clock, 400 MHz, as a logic source: it feeds only the pattern driver
+* in Icarus and no transistor. Its edges fall where the analog pulse's 50 %
+* points (1.275 ns + 2.5 ns k rising, 1.25 ns later falling) came out of the
+* bridge, 1 ps later: a phase of -3.744 degrees is 26 ps.
+Vclk_cntl  clk_cntl VSS 0
+Aclk       clk_cntl logic_clk clock
+.model clock d_osc (cntl_array = [-1 1] freq_array = [400e6 400e6]
++ duty_cycle = 0.5 init_phase = -3.744 rise_delay = 1p fall_delay = 1p)
+
+* reset, through the source's own impedance
 Vrst   rst_s VSS PWL(0 0 5n 0 5.05n {vdd})
 Rrst   rst_s rst_n 100
 
 * analog to logic
-Ain [clk rst_n dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
+Ain [rst_n dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0]
-+ [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13 logic_dout12
++ [logic_rst_n logic_dout15 logic_dout14 logic_dout13 logic_dout12
 + logic_dout11 logic_dout10 logic_dout9 logic_dout8 logic_dout7 logic_dout6
 + logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1 logic_dout0]
 + to_logic
@@ -74,29 +82,33 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * bypass=1: a device whose terminal voltages moved less than the tolerances
 * since its last evaluation keeps it; every printed figure stays within the
 * bounds of the step comparisons (doc/notes/step_settings.md)
-.option klu bypass=1
-.save v(bits_ok0) v(bits_ok1) v(bits_ok2) v(bits_ok3) v(bits_ok4)
+* method=trap in place of the configuration's gear: with the logic clock,
+* bits_ok stays 512 at tt, ss_cold and 1.5 V in a third less time
+* (doc/notes/step_settings.md)
+.option klu bypass=1 method=trap
+.control
+* ngspice lowers trtol to 1 when a deck holds XSPICE devices. The analog
+* default of 7, which every other transient deck runs with, is restored.
+set xtrtol=7
+save v(bits_ok0) v(bits_ok1) v(bits_ok2) v(bits_ok3) v(bits_ok4)
 + v(bits_ok5) v(bits_ok6) v(bits_ok7) v(bits_ok8) v(bits_ok9)
 * 100 ps steps: bits_ok is the same as with 10 ps at tt and ss_cold, in a
 * quarter of the time (doc/notes/step_settings.md)
-.tran 100p 667.01n 0 100p
-.meas tran bit0  FIND v(bits_ok0) AT=665n
-.meas tran bit1  FIND v(bits_ok1) AT=665n
-.meas tran bit2  FIND v(bits_ok2) AT=665n
-.meas tran bit3  FIND v(bits_ok3) AT=665n
-.meas tran bit4  FIND v(bits_ok4) AT=665n
-.meas tran bit5  FIND v(bits_ok5) AT=665n
-.meas tran bit6  FIND v(bits_ok6) AT=665n
-.meas tran bit7  FIND v(bits_ok7) AT=665n
-.meas tran bit8  FIND v(bits_ok8) AT=665n
-.meas tran bit9  FIND v(bits_ok9) AT=665n
-.meas tran bits_ok PARAM = '(bit0 > vdd/2)*1 + (bit1 > vdd/2)*2 + (bit2 > vdd/2)*4
-+ + (bit3 > vdd/2)*8 + (bit4 > vdd/2)*16 + (bit5 > vdd/2)*32 + (bit6 > vdd/2)*64
-+ + (bit7 > vdd/2)*128 + (bit8 > vdd/2)*256 + (bit9 > vdd/2)*512'
-* ngspice lowers trtol to 1 when a deck holds XSPICE devices. The analog
-* default of 7, which every other transient deck runs with, is restored.
-.control
-set xtrtol=7
+tran 100p 667.01n 0 100p
+
+* start state in every cell and dout latch
+.include core_initial_check.sp
+
+* the driver's count of bits read back as written, ten bits wide
+let bits_ok = 0
+foreach b 0 1 2 3 4 5 6 7 8 9
+  meas tran bit find v(bits_ok$b) at=665n
+  let bits_ok = bits_ok + (bit gt half)*2^$b
+end
+print bits_ok
+
+* run statistics for the bench time table
+rusage all
 .endc
 
 .end
