@@ -33,3 +33,66 @@ flow landed.
 - d75135e (documentation only after 274fed1): SIGNOFF PASS on both
   configurations, `make test` passed, every row's figure as on 274fed1,
   61 minutes of wall time (50.2 of sign-off rows, 8.4 of planted faults).
+
+## Failures met in cutting the CI time
+
+- A 2-core CI run (`taskset -c 6,7 bash .ci/run`, 7ae8691) failed after
+  121 minutes: the flow bench stopped at its 2-minute limit while the
+  model bench ran three block decks on the same two cores. Fix: the model
+  bench runs as many block decks at a time as nproc and the memory allow
+  (at most three), and each bench's `minutes` is three times its longest
+  run measured on a loaded machine (the flow's 10; the basis of each
+  stands beside it in signoff/holsram16.toml).
+- nproc inside a bench returned 1 on eight cores: signoff sets
+  OMP_NUM_THREADS=1 for ngspice, and GNU nproc returns that. Fix: the
+  model bench asks nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset.
+- tcl/bench_times.tcl stopped at the first bench with no simulator time,
+  so a failed or missing run hid the rest of the table. Fix: it prints
+  every bench, lists the runs that left no record, and then exits 1.
+- `make pattern` piped signoff into tee, which dropped its status, and it
+  also ran the 1.5 V points. Fix: bash with pipefail, the main point alone
+  (`--corner tt --at vdd=1.8 --at temp=27`), and a check that the one run
+  printed bits_ok=512. On a clean clone of 579bafe (`git clone -b wip-ci`),
+  with an unknown subcircuit added to benches/pattern.sp in that clone
+  only, `make pattern` stopped at the signoff line (make: Error 1, after
+  107 s with the builds); as committed it passed with "tt temp=27.0
+  vdd=1.8: bits_ok=512" in 494 s (487 s of ngspice time).
+
+## Estimate after the model-bench and pattern cuts (579bafe and after)
+
+Not a CI run: the ngspice time of each bench is its measured cost a run
+(step_settings.md, loaded machine) times the runs that the sign-off run
+of d75135e made, and the wall time scales that run's ratio of ngspice
+time to wall time (385 to 421 ngspice minutes in 46 to 50 minutes of
+sign-off rows on eight cores, about 8.4).
+
+| bench | runs | before (min) | a run after | after (min) |
+|---|---|---|---|---|
+| model | 5 | 118.9 | tt 18.4 (all four points); ss_cold 6.9, ff, sf and fs alike (own point) | about 46 |
+| pattern | 9 | 115.9 | 7.0 to 8.3 (-35 to -37 %) | about 70 |
+| access | 9 | 73.3 | unchanged | 73.3 |
+| column | 95 | 54.4 | unchanged | 54.4 |
+| snm | 310 | 13.6 | unchanged | 13.6 |
+| power, standby, flow, logic, write | 14 | 9.4 | unchanged | 9.4 |
+| total | | 385.4 | | about 267 |
+
+The planted sense fault reruns the model bench at ss_cold, which is now
+its own grid point: about 6 minutes of wall time in place of 11.
+
+- Eight cores: about 267 / 8.4 = 32 minutes of sign-off rows, 4 to 5 of
+  planted faults and 3 of builds and unit tests, so about 40 minutes: at
+  the limit, not safely within it.
+- Two cores (JOBS=2): about 267 / 2 = 134 minutes of sign-off rows, and
+  about 145 in all: over the 100 minutes aimed at, and over CI's 120.
+- 267 ngspice minutes is still 27 over the 240 allowed. Access (73),
+  pattern (70), column (54) and model (46, of which 18 is tt) dominate.
+
+Cuts to measure next, none of them taken: the access deck at trap with a
+20 ps limit (40 ps missed by up to 10.7 ps), or a bound of about 10 ps on
+its margins decided first, since gear at 20 ps is itself 7 to 8 ps off
+the 10 ps reference; the nine 10 ps reference runs are on record in
+step_settings.md. The column deck (95 runs, 90 of them mismatch samples)
+with trap at 20 ps against its 10 ps rows of step_settings.md. The model
+bench at tt spends 640 of its 1103 s in the four capture decks. Two cores
+within 100 minutes need about 190 ngspice minutes, so all three would be
+needed and may not suffice.

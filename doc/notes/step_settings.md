@@ -183,3 +183,135 @@ steps, 625 s against 662 s at tt and 583 s against 613 s at ss_cold. The
 deck stays at 100 ps: the clock's and the controller's edges, not the step
 limit, set most of its time points, and 5 % does not pay for a coarser
 step.
+
+## Access: trap at a 40 ps step limit against a 10 ps reference
+
+Tolerance, stated before the comparison: every time within 5 ps of the
+reference, bl_split_mv and wl_glitch_mv within 3 mV, the error counts
+identical. The reference is the deck with gear at a 10 ps print step and
+step limit (`tran 10p 121.01n 0 10p`), at the nine points that signoff
+runs it: the five corners and tt and ss_cold at 1.5 V, 0 and 70 C. The
+reference runs were made by `signoff sim signoff/holsram16.toml access
+--corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 3 --samples 0` on a copy of
+the project with that one line changed, three at a time beside three to
+nine runs of other work on the eight cores; the trap runs with `.option
+klu bypass=1 method=trap` and `tran 40p 121.01n 0 40p`, one point a
+`signoff sim` (`--corner tt --at vdd=1.8 --at temp=27`), beside two to
+three other runs of this comparison and other work. Times in ns, splits
+in mV; seconds are ngspice's total elapsed time (`rusage all`).
+
+| point | step | t_access | t_window | t_develop | read_margin | t_wl_pre | t_wlen_lead | bl_split | wl_glitch | errors | points, rejected | seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | gear 10 ps | 3.5620 | 1.6080 | 0.0589 | 1.55022 | 1.49481 | 0.45723 | 1775.4 | 15.67 | 0, 0, 0 | 12910, 0 | 665 |
+| tt | gear 20 ps (bypass run above) | 3.5634 | 1.59978 | | 1.54305 | 1.48744 | 0.4622 | 1772.8 | 15.52 | 0, 0, 0 | | |
+| tt | trap 40 ps | 3.5690 | 1.59735 | 0.05624 | 1.54111 | 1.48791 | 0.46528 | 1772.4 | 15.45 | 0, 0, 0 | 3917, 40 | 330 |
+| ss_cold | gear 10 ps | 4.39861 | 0.99406 | 0.1493 | 0.84626 | 0.80785 | 0.75845 | 1620.0 | 9.49 | 0, 0, 0 | 12910, 0 | 736 |
+| ff_hot | gear 10 ps | 3.3019 | 1.8643 | 0.0206 | 1.84478 | 1.74769 | 0.35455 | 1968.2 | 21.85 | 0, 0, 0 | 12910, 0 | 664 |
+| sf_hot | gear 10 ps | 3.82743 | 1.38261 | 0.0523 | 1.33176 | 1.22954 | 0.58069 | 1587.6 | 15.79 | 0, 0, 0 | 12910, 0 | 818 |
+| fs_cold | gear 10 ps | 3.8236 | 1.34042 | 0.1329 | 1.20866 | 1.28863 | 0.60217 | 1620.0 | 12.81 | 0, 0, 0 | 12910, 0 | 815 |
+| tt, 1.5 V, 0 C | gear 10 ps | 4.2476 | 0.96392 | 0.1420 | 0.82338 | 0.88675 | 0.82554 | 1500.0 | 11.11 | 0, 0, 0 | 12910, 0 | 855 |
+| tt, 1.5 V, 0 C | gear 20 ps (bypass run above) | 4.2503 | | 0.1412 | 0.8159 | 0.88044 | 0.82888 | | | 0, 0, 0 | | |
+| tt, 1.5 V, 70 C | gear 10 ps | 4.0893 | 1.09783 | 0.1241 | 0.97512 | 0.99767 | 0.73827 | 1496.6 | 14.35 | 0, 0, 0 | 12910, 0 | 820 |
+| ss_cold, 1.5 V, 0 C | gear 10 ps | 4.89193 | 0.59268 | 0.2030 | 0.39148 | 0.38502 | 1.00700 | 1122.8 | 9.83 | 0, 0, 0 | 12910, 0 | 856 |
+| ss_cold, 1.5 V, 70 C | gear 10 ps | 4.63581 | 0.76897 | 0.1768 | 0.59394 | 0.56583 | 0.90734 | 1367.4 | 13.33 | 0, 0, 0 | 12910, 0 | 839 |
+
+At tt, trap at 40 ps is off the reference by +7.0 ps in t_access, -10.7 ps
+in t_window, -9.1 ps in read_margin, -6.9 ps in t_wl_pre and +8.1 ps in
+t_wlen_lead, against the 5 ps bound; bl_split_mv is 3.0 mV low. It is not
+taken: the access deck stays at gear with a 20 ps step limit, and the
+other eight points were not run with trap once tt had missed. Its cost was
+330 s against 665 s for the reference beside it (3917 time points and 40
+rejected against 12910 and none).
+
+The current gear 20 ps deck does not hold 5 ps against this reference
+either: at tt it is 7.2 ps low in read_margin, 8.2 ps in t_window and
+7.4 ps in t_wl_pre (the bypass runs above, same deck), and in the sign-off
+run of d75135e it gave read_margin 0.839 ns at ss_cold (reference 0.84626,
+-7.3 ps), 0.385 ns at ss_cold, 1.5 V, 0 C (0.39148, -6.5 ps) and
+t_wlen_lead 0.361 ns at ff_hot (0.35455, +6.5 ps). Its offsets all make
+the margins smaller except t_wlen_lead at ff_hot. Trap at 40 ps is as far
+off in the margins (within 2.4 ps of gear 20 ps at tt) but 5.6 ps further
+in t_access. A cut of the access deck's step needs a bound of about 10 ps
+on the margins, decided first, and the nine points run against this
+reference.
+
+## Model bench: block decks at the corner's grid point
+
+Where the corner sits on a grid point of the table (1.62 or 1.98 V by -40
+or 125 C), the bilinear weights of the other three points are zero, so
+the bench runs its three block decks at that point alone and gives the
+model the three other rows from the committed table
+(model/holsram16_timing.tab); it checks that the figures read from that
+full grid at the corner equal the row it ran, to the last bit. ss_cold,
+ff_hot, sf_hot and fs_cold sit on grid points; tt (1.8 V, 27 C) and any
+`--at` point off the grid run all four, as `make model-table` does
+everywhere (MODEL_BENCH_GRID=full). The block decks at a time follow the
+cores that the bench may use (nproc, which follows CPU affinity; signoff
+sets OMP_NUM_THREADS=1, which nproc would otherwise return) and the
+memory (1.1 GB a block deck), at most three.
+
+Tolerance: every printed figure the same to its last printed digit (the
+decks at the point are unchanged). `signoff sim signoff/holsram16.toml
+model --corner ss_cold --at vdd=1.62 --at temp=-40 --samples 0`, before on
+the committed bench (two block decks at a time) beside two pattern runs,
+after on this one under `taskset -c 6,7` (two block decks at a time)
+beside two pattern runs and other work:
+
+| figure | before | after |
+|---|---|---|
+| access_error_pct | 0.125 | 0.125 |
+| model_access_ns | 4.4030 | 4.4030 |
+| transistor_access_ns | 4.3993 | 4.3993 |
+| setup_ns | 1.1016 | 1.1016 |
+| hold_ns | -0.2969 | -0.2969 |
+| clk_wl, clk_sae, sae_dout, develop, write, precharge (ns) | 2.6448, 1.1467, 0.7555, 0.1471, 0.3568, 2.1616 | the same |
+| model and transistor read errors | 0, 0 | 0, 0 |
+
+| cost (ngspice s) | before | after |
+|---|---|---|
+| capture decks | 156, 147, 172, 156 | 146 |
+| column decks | 22, 28, 25, 27 | 27 |
+| path decks | 39, 37, 43, 35 | 33 |
+| macro deck | 213 | 205 |
+| sum of ngspice time | 1100 (13 sessions) | 412 (4 sessions), -63 % |
+| ngspice wall time of the bench | 660 s | 351 s |
+
+At tt (1.8 V, 27 C, off the grid) the bench runs the same twelve block
+decks and macro deck as before. In the `make model-table` run of 579bafe
+(MODEL_BENCH_GRID=full, one corner at a time, three block decks at a
+time) it gave access_error_pct 2.487, model_access_ns 3.6450,
+transistor_access_ns 3.5645, setup_ns 0.6654 and hold_ns -0.1654, the
+same as the sign-off run of d75135e for the first three, and its tt and
+ss rows are those of the committed table to the last digit (setup and
+hold at tt are read from them: 0.6654 and -0.1654); 1103 s of ngspice
+time in 13 sessions, 514 s of wall time. At ss_cold with all four points
+that run gave the figures above, in 1159 s of ngspice time.
+
+## Pattern: logic clock and trap integration
+
+The bench clock of the pattern deck fed only the bridge into Icarus: in
+the deck written by signoff the node clk connects to Rclk and to the
+adc_bridge Ain, and the core (holsram16_core has no clock pin), the
+output loads and the start state do not name it. A d_osc at 400 MHz with
+init_phase -3.744 degrees (26 ps) replaces the pulse source and its
+100 ohm: in a short check deck its edges came at 1.2765 ns + 2.5 ns k
+through a 1 ps dac_bridge, against 1.277 ns for the pulse through the
+adc_bridge, over all 262 periods. The deck also runs with method=trap in
+place of the configuration's gear, and its transient moved into .control
+(for the start-state check). Tolerance: bits_ok identical (512). Runs by
+`signoff sim signoff/holsram16.toml pattern --corner C --at vdd=V --at
+temp=T --samples 0 -j 1`, before (committed deck) and after side by side,
+with one to two more runs of this work and other work on the machine:
+
+| point | before: bits_ok, seconds | after: bits_ok, seconds | after: time points, rejected, iterations |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 512, 791 | 512, 496 (-37 %) | 8352, 984, 38105 |
+| ss_cold, 1.62 V, -40 C | 512, 686 | 512, 449 (-35 %) | 8124, 714, 36690 |
+| ss_cold, 1.5 V, 0 C | 512, 665 | 512, 421 (-37 %) | 7931, 691, 35437 |
+
+The 1.5 V runs were not side by side: before beside the clean-clone
+pattern run and the model bench, after beside the model bench. Every
+after run also printed "start state held in 272 of 272 cells and dout
+latches". The committed deck printed no `rusage`; the seconds are
+ngspice's total elapsed time, which it prints in either case. The pattern
+deck takes the logic clock and trap.
