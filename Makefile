@@ -84,9 +84,10 @@ MODEL_TABLE_RUN := build/model-table
 MODEL_CORNERS   := tt,ss_cold,ff_hot,sf_hot,fs_cold
 
 model-table: all
+	commit=$$(git rev-parse --short HEAD); day=$$(date -u +%Y-%m-%d); \
 	MODEL_BENCH_GRID=full signoff sim -j $(JOBS) $(CONFIG) model --corner $(MODEL_CORNERS) \
-	  --samples 0 --out $(MODEL_TABLE_RUN)
-	$(TCLSH) tcl/model_table.tcl $$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $(MODEL_TABLE_RUN)
+	  --samples 0 --out $(MODEL_TABLE_RUN) \
+	&& $(TCLSH) tcl/model_table.tcl $$commit $$day $(MODEL_TABLE_RUN)
 
 # The model against the macro off the grid, ss at 1.8 V and 27 C, outside
 # CI; doc/notes/model_offgrid.md records the figures.
