@@ -48,7 +48,10 @@ flow landed.
   model bench asks nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset.
 - tcl/bench_times.tcl stopped at the first bench with no simulator time,
   so a failed or missing run hid the rest of the table. Fix: it prints
-  every bench, lists the runs that left no record, and then exits 1.
+  every bench, lists the runs that left no record, and then exits 1. On
+  a folder holding a failed standby run (which quit before its
+  statistics), an empty access run, and finished pattern, model and flow
+  runs, it printed all five rows and exited 1.
 - `make pattern` piped signoff into tee, which dropped its status, and it
   also ran the 1.5 V points. Fix: bash with pipefail, the main point alone
   (`--corner tt --at vdd=1.8 --at temp=27`), and a check that the one run
@@ -88,10 +91,11 @@ its own grid point: about 6 minutes of wall time in place of 11.
   pattern (70), column (54) and model (46, of which 18 is tt) dominate.
 
 Cuts to measure next, none of them taken: the access deck at trap with a
-20 ps limit (40 ps missed by up to 10.7 ps), or a bound of about 10 ps on
-its margins decided first, since gear at 20 ps is itself 7 to 8 ps off
-the 10 ps reference; the nine 10 ps reference runs are on record in
-step_settings.md. The column deck (95 runs, 90 of them mismatch samples)
+20 or 30 ps limit (40 ps missed by up to 10.7 ps; 20 ps held within
+2.4 ps at tt in 460 s against 665 s for the reference, its cost against
+gear at 20 ps not yet measured side by side), against the nine 10 ps
+reference runs on record in step_settings.md; gear at 20 ps is itself 7
+to 8 ps off that reference in the margins. The column deck (95 runs, 90 of them mismatch samples)
 with trap at 20 ps against its 10 ps rows of step_settings.md. The model
 bench at tt spends 640 of its 1103 s in the four capture decks. Two cores
 within 100 minutes need about 190 ngspice minutes, so all three would be
