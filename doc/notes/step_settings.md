@@ -206,6 +206,7 @@ in mV; seconds are ngspice's total elapsed time (`rusage all`).
 | tt | gear 20 ps (bypass run above) | 3.5634 | 1.59978 | | 1.54305 | 1.48744 | 0.4622 | 1772.8 | 15.52 | 0, 0, 0 | | |
 | tt | trap 40 ps | 3.5690 | 1.59735 | 0.05624 | 1.54111 | 1.48791 | 0.46528 | 1772.4 | 15.45 | 0, 0, 0 | 3917, 40 | 330 |
 | tt | trap 20 ps | 3.5622 | 1.60734 | 0.0586 | 1.5499 | 1.49242 | 0.45741 | 1773.9 | 15.59 | 0, 0, 0 | 6862, 0 | 460 |
+| ss_cold, 1.5 V, 0 C | trap 20 ps | 4.89197 | 0.59395 | 0.2029 | 0.39241 | 0.38523 | 1.00649 | 1126.3 | 9.83 | 0, 0, 0 | 6862, 0 | 476 |
 | ss_cold | gear 10 ps | 4.39861 | 0.99406 | 0.1493 | 0.84626 | 0.80785 | 0.75845 | 1620.0 | 9.49 | 0, 0, 0 | 12910, 0 | 736 |
 | ff_hot | gear 10 ps | 3.3019 | 1.8643 | 0.0206 | 1.84478 | 1.74769 | 0.35455 | 1968.2 | 21.85 | 0, 0, 0 | 12910, 0 | 664 |
 | sf_hot | gear 10 ps | 3.82743 | 1.38261 | 0.0523 | 1.33176 | 1.22954 | 0.58069 | 1587.6 | 15.79 | 0, 0, 0 | 12910, 0 | 818 |
@@ -239,9 +240,12 @@ reference.
 Trap with a 20 ps limit (`tran 20p 121.01n 0 20p`), run at tt only
 beside three model block decks, came within 2.4 ps (t_wl_pre) and 1.5 mV
 of the reference in every figure, closer than gear at 20 ps, in 460 s
-(6862 time points, none rejected) against 665 s for the reference. Its
-cost against gear at 20 ps was not measured side by side, and the other
-eight points were not run, so it is not taken either; trap at 20 or 30 ps
+(6862 time points, none rejected) against 665 s for the reference. At
+ss_cold, 1.5 V, 0 C it was within 1.3 ps but bl_split_mv 3.5 mV high
+(over the 3 mV bound), in 476 s against 856 s. At ss_cold itself the run
+stopped at the start-state check (access_ss_cold_start_state.md). Its
+cost against gear at 20 ps was not measured side by side, and six points
+were not run, so it is not taken either; trap at 20 or 30 ps
 is the next access setting to compare at the nine points.
 
 ## Model bench: block decks at the corner's grid point
