@@ -31,3 +31,12 @@ next, each compared at the nine points: the access deck's inputs at their
 reset values before the first edge as in the model macro deck (whose
 operating point at ss_cold held, after dynamic gmin stepping), or source
 stepping.
+
+An operating point alone of the ss_cold deck (ngspice on the deck that
+signoff wrote, its .control replaced by `op`) with `.option gminsteps=0`
+skipped gmin stepping; source stepping failed, ngspice's transient
+operating point followed ("Transient op finished successfully"), and
+every cell came out held: Q 1.14 nV, QB 1.62 V, in column 0 and in the
+drawn column, as in the pattern and model macro decks, in 33 s. That is
+the candidate fix, to be compared figure by figure at the nine points
+before it is taken; it was not.
