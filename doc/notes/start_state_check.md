@@ -50,7 +50,8 @@ section "Start-state check"):
 |---|---|---|
 | standby, tt | `Bstart_c3_r5` on xcore.xcol3.xr5.qq in place of xcore.xcol3.xr5.q | "ngspice: Error: start state held in 271 of 272 cells and dout latches: a node is missing or unheld"; standby_current not measured |
 | standby, tt | `save` and the check name xcore.wl01 in place of xcore.wl10 (a node that nothing else reads) | "ngspice: Error: standby: no node xcore.wl01 in the netlist"; standby_current not measured |
-| access, pattern, power, model macro, as committed | none | "start state held in 272 of 272 cells and dout latches", figures as before (step_settings.md) |
+| pattern (tt, ss_cold, ss_cold at 1.5 V, 0 C), power (tt), model macro (the five corners and ss at 1.8 V, 27 C), access copies at trap (tt, ss_cold at 1.5 V, 0 C) | none | "start state held in 272 of 272 cells and dout latches", figures as before (step_settings.md) |
+| access copy at trap, ss_cold | none | "Error: start state held in 0 of 272": the operating point there is mid-rail (access_ss_cold_start_state.md) |
 
 Both runs were `signoff sim signoff/holsram16.toml standby --corner tt
 --at vdd=1.8 --at temp=27 --samples 0` on the copy. The power deck as
