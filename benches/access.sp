@@ -42,6 +42,10 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * since its last evaluation keeps it; every printed figure stays within the
 * bounds of the step comparisons (doc/notes/step_settings.md)
 .option klu bypass=1
+* gminsteps=0: at ss_cold, gmin stepping "completed" at a mid-rail solution
+* that held no cell (doc/notes/access_ss_cold_start_state.md); without it
+* ngspice's transient operating point holds every cell at 0
+.option gminsteps=0
 .control
 save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(xcore.wlen_i) v(xcore.wden_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)
