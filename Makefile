@@ -29,9 +29,9 @@ include mk/ctrl.mk
 
 # committed netlists and stimulus, typed out again from their generators
 generated:
-	$(TCLSH) tcl/gen_core.tcl > spice/holsram16_core.sp
-	$(TCLSH) tcl/gen_stimulus.tcl
-	$(TCLSH) tcl/gen_initial.tcl
+	$(TCLSH) generators/gen_core.tcl > spice/holsram16_core.sp
+	$(TCLSH) generators/gen_stimulus.tcl
+	$(TCLSH) generators/gen_initial.tcl
 
 # drawn column from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -58,7 +58,7 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
-	$(TCLSH) tcl/bench_times.tcl || status=1; \
+	$(TCLSH) benches/bench_times.tcl || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	if [ -n "$$CI_START" ]; then echo "CI wall time: $$(( ($$(date +%s) - CI_START) / 60 )) min"; fi; \
 	tail -n 1 build/unit.log; exit $$status
@@ -87,7 +87,7 @@ model-table: all
 	commit=$$(git rev-parse --short HEAD); day=$$(date -u +%Y-%m-%d); \
 	MODEL_BENCH_GRID=full signoff sim -j $(JOBS) $(CONFIG) model --corner $(MODEL_CORNERS) \
 	  --samples 0 --out $(MODEL_TABLE_RUN) \
-	&& $(TCLSH) tcl/model_table.tcl $$commit $$day $(MODEL_TABLE_RUN)
+	&& $(TCLSH) generators/model_table.tcl $$commit $$day $(MODEL_TABLE_RUN)
 
 # The model against the macro off the grid, ss at 1.8 V and 27 C, outside
 # CI; doc/notes/model_offgrid.md records the figures.
@@ -115,7 +115,7 @@ CROSSING_RUNS := \
 crossings: all
 	rm -rf build/crossings
 	$(MAKE) -j $(JOBS) $(CROSSING_RUNS)
-	$(TCLSH) tcl/crossings.tcl build/crossings | tee build/crossings/summary.txt
+	$(TCLSH) benches/crossings.tcl build/crossings | tee build/crossings/summary.txt
 
 build/crossings/%.log:
 	mkdir -p build/crossings

@@ -11,7 +11,7 @@ cold, and the fast process with high supply and hot. Before the corners
 were counted as closed, each block's shortest bench was run once at the
 crossings that the specified ranges (-40 to 125 C, 1.62 to 1.98 V) also
 allow, and with the estimated wire loads against the transistors. The runs
-are not part of CI. `make crossings` makes them, and tcl/crossings.tcl
+are not part of CI. `make crossings` makes them, and benches/crossings.tcl
 prints their figures (build/crossings/summary.txt).
 
 1 Points and benches

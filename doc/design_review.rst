@@ -310,7 +310,7 @@ table. No limit was eased.
      - The README's and datasheet's tt setup, hold and minimum period did
        not follow from the committed timing table.
      - low
-     - The tables are typed out by tcl/gen_timing_docs.tcl from a sign-off
+     - The tables are typed out by generators/gen_timing_docs.tcl from a sign-off
        run and the committed table.
      - @M6_COVER@
    * - M7

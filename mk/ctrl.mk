@@ -35,9 +35,9 @@ $(CTRL_NETLIST): rtl/holsram16_ctrl.sv $(wildcard flow/*)
 # placed no diode); the converter drops any cell whose kit subcircuit
 # holds no device and keeps the rest, decaps and tie cells too, since each
 # loads a rail or a net.
-$(CTRL_GATES): $(CTRL_NETLIST) tcl/gates_to_spice.tcl
+$(CTRL_GATES): $(CTRL_NETLIST) generators/gates_to_spice.tcl
 	mkdir -p build/spice
-	$(TCLSH) tcl/gates_to_spice.tcl $(CTRL_NETLIST) $(CTRL_KIT_SPICE) $(CTRL_LIBERTY) \
+	$(TCLSH) generators/gates_to_spice.tcl $(CTRL_NETLIST) $(CTRL_KIT_SPICE) $(CTRL_LIBERTY) \
 	    $@ holsram16_ctrl_gates "$(CTRL_PORTS)"
 
 # Icarus image for d_cosim

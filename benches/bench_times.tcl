@@ -1,7 +1,7 @@
 # ============================================================================
 # bench_times.tcl: ngspice time of each bench in a sign-off run
 # ============================================================================
-# Usage: tclsh tcl/bench_times.tcl [build/signoff/holsram16]
+# Usage: tclsh benches/bench_times.tcl [build/signoff/holsram16]
 #
 # Sums the "Total elapsed time" that every ngspice session reports, bench by
 # bench. Every session runs on one thread, so this is its CPU time where no

@@ -4,7 +4,7 @@
 # Run from the project root by signoff, once per corner. Figures go to
 # stdout, everything else to stderr.
 
-source [file join [file dirname [info script]] timing_table.tcl]
+source [file join [file dirname [info script]] .. .. tcl timing_table.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: error: $message"
@@ -137,7 +137,7 @@ note "block decks at [join [lmap point $points {format "%s V, %s C" {*}$point}] 
 
 # signoff's header sets the corner's temperature with one .temp line and its
 # supply with one .param vdd line; each grid point gets a copy with both
-# replaced. Every file stays in the run's folder, where tcl/bench_times.tcl
+# replaced. Every file stays in the run's folder, where benches/bench_times.tcl
 # finds the logs.
 set channel [open $::env(SIGNOFF_HEADER) r]
 set header [read $channel]
@@ -338,7 +338,7 @@ foreach point $points {
 }
 set table [file join $folder holsram16_timing.tab]
 set channel [open $table w]
-puts $channel "# Rows of process $process from tcl/model_bench.tcl, corner $::env(SIGNOFF_CORNER)"
+puts $channel "# Rows of process $process from benches/model/model_bench.tcl, corner $::env(SIGNOFF_CORNER)"
 puts $channel "# process  vdd_v  temp_c  [join $timing_table::fields {  }]"
 puts $channel [join $lines \n]
 close $channel

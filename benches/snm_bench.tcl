@@ -4,7 +4,7 @@
 # Run from the project root by signoff, once per corner, temperature and
 # mismatch sample. Figures go to stdout, everything else to stderr.
 
-source [file join [file dirname [info script]] snm.tcl]
+source [file join [file dirname [info script]] .. tcl snm.tcl]
 
 proc fail {message} {
     puts stderr "snm_bench: error: $message"

@@ -1,7 +1,7 @@
 # ============================================================================
 # crossings.tcl: figures of the crossing runs, one line a run
 # ============================================================================
-# Usage: tclsh tcl/crossings.tcl [build/crossings]
+# Usage: tclsh benches/crossings.tcl [build/crossings]
 #
 # Reads every POINT.BENCH.log that `make crossings` left and prints the
 # figures that the bench printed and each row's verdict there. A log with no

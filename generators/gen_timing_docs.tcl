@@ -1,7 +1,7 @@
 # ============================================================================
 # gen_timing_docs.tcl: timing tables of the README and datasheet
 # ============================================================================
-# tclsh tcl/gen_timing_docs.tcl COMMIT DATE [RUN]
+# tclsh generators/gen_timing_docs.tcl COMMIT DATE [RUN]
 # RUN is a finished sign-off run of signoff/holsram16.toml (default
 # build/signoff/holsram16). Read access comes from its values.csv, the
 # model's and the transistors' access times from its model bench logs, and
@@ -9,7 +9,7 @@
 # corner's point, as the model reads them. The tables are written between
 # their marker lines in README.md and doc/datasheet.rst.
 
-source [file join [file dirname [info script]] timing_table.tcl]
+source [file join [file dirname [info script]] .. tcl timing_table.tcl]
 
 proc fail {message} {
     puts stderr "gen_timing_docs: error: $message"
@@ -26,7 +26,7 @@ proc slurp {path} {
 }
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
-    fail "usage: tclsh tcl/gen_timing_docs.tcl COMMIT DATE \[RUN\]"
+    fail "usage: tclsh generators/gen_timing_docs.tcl COMMIT DATE \[RUN\]"
 }
 lassign $argv commit date run
 if {![regexp {^[0-9a-f]{7,40}$} $commit]} {
@@ -126,7 +126,7 @@ foreach corner $corners {
 set origin "sign-off run of commit $commit on $date"
 
 set lines [list \
-    ".. timing table: typed out by tcl/gen_timing_docs.tcl from the $origin" \
+    ".. timing table: typed out by generators/gen_timing_docs.tcl from the $origin" \
     "" \
     ".. list-table::" \
     "   :header-rows: 1" \
@@ -146,7 +146,7 @@ lappend lines "" ".. end of timing table"
 set rst [join $lines \n]
 
 set lines [list \
-    "<!-- model table: typed out by tcl/gen_timing_docs.tcl from the $origin -->" \
+    "<!-- model table: typed out by generators/gen_timing_docs.tcl from the $origin -->" \
     "" \
     "| corner | model | transistors | error % | setup | hold |" \
     "|---|---|---|---|---|---|" \

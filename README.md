@@ -121,7 +121,7 @@ sequence, their difference, and the macro's setup and hold time.
 
 The ngspice time of each bench in the same sign-off run, with seven runs
 side by side on eight cores (and three block decks at a time inside the
-model bench), is given in the following table, as tcl/bench_times.tcl
+model bench), is given in the following table, as benches/bench_times.tcl
 printed it at the end of `make test` (the flow and logic benches give their
 own wall time).
 
@@ -239,13 +239,14 @@ The sources are organised as in the following table.
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block; holsram16_core.sp is typed out by tcl/gen_core.tcl |
+| spice/ | one hand-written subcircuit a block; holsram16_core.sp is typed out by generators/gen_core.tcl |
 | layout/ | Magic scripts of the drawn column and its floorplan |
 | rtl/ | the access controller and the d_cosim pattern driver |
 | model/ | real-number model of the macro (controller RTL and core model) and its timing table |
 | flow/, mk/ | stock OpenROAD flow settings, constraints and script of the controller, its make rules |
-| tcl/ | margin extractor, snm bench, logic bench, netlist and stimulus generators, bench times, crossing summary |
-| benches/ | ngspice decks of the benches, *_stimulus.sp and core_initial.sp generated; the Icarus logic bench and reset test |
+| tcl/ | the product's own Tcl: the margin extractor (snm.tcl) and the timing-table reader (timing_table.tcl) |
+| benches/ | ngspice decks of the benches and their drivers (snm, logic, model in benches/model/, sense-amplifier split search, crossing summary, bench times); the Icarus logic bench and reset test |
+| generators/ | scripts that type out the core netlist, the stimulus and start-state decks, the controller's SPICE netlist, the model's timing table and the documents' timing tables; each output says that it is generated |
 | signoff/ | sign-off configurations of the macro and the drawn column, the copy of the locked limits, open items |
 | tests/ | unit tests of the margin extractor, the pattern driver, the model check and the macro model, their inputs, planted faults |
 | doc/ | review table, crossing runs, design notes, layout picture and its script |
