@@ -339,9 +339,10 @@ of this power deck (doc/notes/flow_clock_power.md).
 ======
 
 The drawn column (precharge, 16 cells, write driver and sense amplifier,
-with its tap rows) is 6.30 um wide and 53.9 um tall, 339.54 um2 by
+with its tap rows) is 6.30 um wide and 68.0 um tall, 428.62 um2 by
 signoff's holsram16_column.area_um2 (layout/holsram16_column.tcl, SIGNOFF
-PASS in the same run). A cell is 6.30 um by 1.30 um (8.19 um2). The rest
+PASS in the same run). The sense amplifier with its local sae buffer is
+37.1 um of that height. A cell is 6.30 um by 1.30 um (8.19 um2). The rest
 of the macro is not drawn, so its area is an estimate, built up in the
 following table.
 
@@ -353,23 +354,23 @@ following table.
      - Area (um2)
      - Basis
    * - 16 columns
-     - 5432.6
+     - 6857.9
      - 16 times the drawn column
    * - Row decoder and drivers
      - 250
      - 16 drivers, each the 1.30 um row pitch by an assumed 6 um, and two
        predecoders taken as 60 um2 each; not drawn
    * - Controller
-     - 1847
-     - 1292.5 um2 of placed cells (the flow's final report) at 70 %
-       utilisation; the flow's own floorplan, at 20 %, is 4473.6 um2
+     - 1880
+     - 1316.3 um2 of placed cells (the flow's final report) at 70 %
+       utilisation; the flow's own floorplan, at 20 %, is 4028.9 um2
    * - Core buffers
      - 379
      - 44 kit cells (address, data and control buffers, delay cells and
        the data complement inverters), 265.3 um2 by the kit's Liberty at
        70 % utilisation
    * - Macro
-     - about 7900
+     - about 9400
      - sum, before routing between the blocks
 
 8 Sizing changes

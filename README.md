@@ -184,18 +184,21 @@ layout/holsram16_periph.tcl, short Magic scripts on the kit's device
 generators (`make layout` writes build/layout/holsram16_column.gds). Its
 floorplan is given in layout/FLOORPLAN.md, and its layout is shown below
 (doc/column_layout.png, made by `make plots` from the GDS of commit
-7a6ed8c, precharge on the left, sense amplifier on the right).
+efc00fb, precharge on the left, sense amplifier on the right).
 
 ![drawn column](doc/column_layout.png)
 
-The column is 6.30 um wide and 53.9 um tall (339.54 um2 by signoff's
-holsram16_column.area_um2). A cell is 6.30 um by 1.30 um (8.19 um2). Odd
+The column is 6.30 um wide and 68.0 um tall (428.62 um2 by signoff's
+holsram16_column.area_um2), 37.1 um of it the sense amplifier with its
+local sae buffer. A cell is 6.30 um by 1.30 um (8.19 um2). Odd
 rows are mirrored, so two neighbouring rows share their VSS and VDD
 contacts on one edge and their BL and BLB contacts on the other.
 Wordlines run in metal1 across the column, with poly only inside a cell.
 BL and BLB are mirror images on metal2 with equal neighbours down to the
-sense amplifier, whose latch pairs sit side by side in one orientation
-between dummies. Tap rows at both ends of the array and in each periphery
+sense amplifier, whose latch is drawn as dummy, A, B, dummy with A and B
+mirror images about one shared tail strip, SA and SAB on metal2 at equal
+distances from the centre and both cross-overs on metal1
+(doc/notes/latch_offset.md). Tap rows at both ends of the array and in each periphery
 block keep every device within about 11 um of a tap.
 
 ## 5 Sign-off and commands
