@@ -207,6 +207,7 @@ Cdout  DOUT  VSS  10f
 * ---------------------------------------------------------------- analysis
 .control
 save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(clks_s) v(xdut.xcol.xsa.iso)
++ v(xdut.xcol.xsa.q)
 
 * ---- small-split reads: their sae clock edges
 * ISO, the amplifier's isolation phase, is taken at 50 %: the moment that
@@ -225,6 +226,10 @@ let count = 1
 
 stop when time > 131n
 tran 20p 187n 0 20p
+
+* The dout latch's nodeset stands alone on its line, where a name that
+* the netlist lacks only warns; reading the saved node errors instead.
+let latch_start = v(xdut.xcol.xsa.q)[0]
 
 let parting = abs(v(bl) - v(blb))
 let start = 2n + sources[0]*10n
