@@ -268,16 +268,30 @@ table. No limit was eased.
        latch nodes fell with the bitlines, and every read rested on a
        full bitline swing.
      - high
-     - @M1_FIX@
-     - @M1_COVER@
+     - A local sae buffer in each amplifier: ISO, two inverters after SAE,
+       cuts the 4 um isolation, and FIRE (SAE and ISO) starts the tail two
+       gates later; on the fall FIRE stops the tail at once and ISO's weak
+       pull-down reconnects the isolation 39 to 101 ps after. Latch NMOS
+       pair 3.36/0.3 um for a 3-sigma offset of about 25 mV
+       (doc/notes/sense_amp_small_split.md).
+     - column bench: three small-split reads after the present ones, sae
+       aimed at a 100 mV far-cell split at ISO 50 % through the kit
+       flip-flop and buffer (split_at_sae_mv, small_split_errors; the
+       nominal sample fails the run beyond 10 mV); row sense_100mv, 30
+       samples at ss_cold, fs_cold and sf_hot; `make sense-min-split`.
    * - M2
      - The drawn latch flipped only beyond -38 mV with BL and BLB held
        apart at tt, where the schematic flips at 0 mV: SA coupled 0.36 fF
        to TAIL against 0.73 fF for SAB, and the two cross-overs ran on
        different metals.
      - medium
-     - @M2_FIX@
-     - @M2_COVER@
+     - Latch drawn dummy, A, B, dummy with A and B mirror images about one
+       shared tail strip, SA and SAB on metal2 at equal distances from the
+       centre, both cross-overs on metal1 (doc/notes/latch_offset.md).
+     - latch_offset bench (DC-held, extraction against schematic,
+       offset_mv) and its row at every corner, within 10 mV; planted fault
+       latch_asymmetric (the side-by-side order and mixed metals put back)
+       caught by that row.
    * - M3
      - The read window is a race between two unrelated delay chains, and
        cell current sets 0.15 ns of the access at ss_cold.
@@ -312,19 +326,25 @@ table. No limit was eased.
      - low
      - The tables are typed out by generators/gen_timing_docs.tcl from a sign-off
        run and the committed table.
-     - @M6_COVER@
+     - The tables of README section 2 and datasheet section 4 name the run
+       that the generator read; unit tests of the timing-table reader.
    * - M7
      - `make pattern` exited 0 on a clean clone while its tt run was
        stopped by the kernel: the pipe into tee dropped the status.
      - low
-     - @M7_FIX@
-     - @M7_COVER@
+     - `make pattern` runs tt at 1.8 V and 27 C alone, keeps signoff's
+       status through tee (bash, pipefail) and fails unless exactly one
+       run reads back 512 bits.
+     - A clean clone with an unknown subcircuit put into the deck: make
+       stopped with an error; as committed: bits_ok=512 (run of 579bafe,
+       doc/notes/step_settings.md).
    * - M8
      - The model was compared with the macro on grid points at four of
        the five corners only.
      - low
-     - @M8_FIX@
-     - @M8_COVER@
+     - `make model-offgrid` runs the model bench at ss, 1.8 V, 27 C.
+     - doc/notes/model_offgrid.md: model 3.9560 ns against the macro's
+       3.8626 ns, 2.434 % (run of 579bafe).
    * - M9
      - The schematic columns carried no wire load inside the sense
        amplifier or on dout: dout15 (drawn) settled 0.26 ns after dout0
@@ -333,7 +353,8 @@ table. No limit was eased.
      - Every net of the amplifier in the fifteen schematic columns and
        their dout carry the drawn column's extracted wire capacitance
        (generators of the core).
-     - @M9_COVER@
+     - generators/gen_core.tcl refuses a load on a name that is not a net
+       of the amplifier; access bench (t_access_ns is the slowest bit).
    * - M10
      - In a write, wden fell 0.5 ns before the wordline, which left the
        row open on undriven bitlines.
@@ -347,5 +368,15 @@ table. No limit was eased.
        failed after 121 minutes (the flow bench timed out beside the
        model bench's block decks).
      - high
-     - @M11_FIX@
-     - @M11_COVER@
+     - The model bench runs its block decks at the corner's own grid point
+       where it sits on one (-63 % at ss_cold) and as many at a time as
+       nproc and memory allow; the whole table comes from `make
+       model-table`. The pattern's clock into the bridge is a digital
+       source, with trap integration (-35 to -37 %). Trap at 40 ps on the
+       access deck missed the 10 ps reference by up to 10.7 ps and was not
+       taken. Bench limits from loaded run times; start states and saved
+       nodes checked in every whole-core deck.
+     - README section 2: the wall time of `.ci/run` and the ngspice
+       minutes of each bench; signoff/pending row ci_wall_time while any
+       of 40 minutes on 8 cores, 100 on 2 and 240 ngspice minutes is
+       missed.
