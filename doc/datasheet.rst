@@ -301,6 +301,46 @@ at sae 1586.6 mV, sf_hot), so the column bench also prints the split
 and 577.0 to 867.6 mV at sf_hot, with every read right. No unselected
 wordline rose above 22 mV.
 
+The sense amplifier is proved at the split that it must resolve. The
+column bench fires sae, through the kit flip-flop and the sae buffer, when
+the far cell's split reaches 100 mV at the latch's sampling instant (the
+isolation phase ISO at 50 %), on the extracted column, reading 1 after 0
+and 0 after 1. Its offset is found with the bitlines held apart by DC
+sources (latch_offset bench), on the extraction and on the schematic. The
+figures are given in the following table; the runs are `signoff sim` runs
+of the column and latch_offset benches and `make sense-min-split` on the
+amplifier of commit efc00fb (doc/notes/sense_amp_small_split.md,
+latch_offset.md and sense_min_split.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Where
+   * - Split at sae, nominal sample, aimed at 100 mV
+     - 94.2 mV (tt), 94.8 mV (ff_hot)
+     - extracted column
+   * - Small-split reads, 30 mismatch samples
+     - 0 errors, splits 89.8 to 98.4 mV
+     - ss_cold, extracted column
+   * - Smallest split read right, nominal sample (sense_min_split_mv)
+     - at most 11.7 mV (ss_cold), 1.5 mV (fs_cold, sf_hot)
+     - extracted column
+   * - Flip point, schematic
+     - -0.07 to 0.07 mV
+     - tt, ss_cold, ff_hot
+   * - Flip point, extracted
+     - 1.39 to 3.30 mV
+     - tt, ss_cold, ff_hot
+   * - Offset, extracted less schematic (offset_mv)
+     - 1.32 to 3.22 mV (limit 10 mV either way)
+     - every corner
+   * - Offset of the latch pair, 3 sigma, by its area
+     - about 25 mV (estimate: 3.36 / 0.3 um pair)
+     - design target under 50 mV
+
 6 Standby current and power
 ===========================
 
