@@ -52,17 +52,17 @@ Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
 Rrst   rst_s     rst_n    100
 
 * flip-flop inputs, 1.25 ns ahead of the edge that takes them
-* wlen: E0 to E1 on a read, E0 to E2 on a write
+* wlen: E0 to E1 of every access
 Vwlen  wlen_src  0 PWL(0 0
-+ 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0         10.75n 0 10.83n {vdd} 15.75n {vdd} 15.83n 0
++ 0.75n 0 0.83n {vdd} 3.25n {vdd} 3.33n 0         10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0
 + 20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0     30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0
-+ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 55.75n {vdd} 55.83n 0
-+ 60.75n 0 60.83n {vdd} 65.75n {vdd} 65.83n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
++ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 53.25n {vdd} 53.33n 0
++ 60.75n 0 60.83n {vdd} 63.25n {vdd} 63.33n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
 + 80.75n 0 80.83n {vdd} 83.25n {vdd} 83.33n 0     90.75n 0 90.83n {vdd} 93.25n {vdd} 93.33n 0
-+ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 115.75n {vdd} 115.83n 0
-+ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0 130.75n 0 130.83n {vdd} 135.75n {vdd} 135.83n 0
-+ 140.75n 0 140.83n {vdd} 143.25n {vdd} 143.33n 0 150.75n 0 150.83n {vdd} 155.75n {vdd} 155.83n 0
-+ 160.75n 0 160.83n {vdd} 163.25n {vdd} 163.33n 0 170.75n 0 170.83n {vdd} 175.75n {vdd} 175.83n 0
++ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 113.25n {vdd} 113.33n 0
++ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0 130.75n 0 130.83n {vdd} 133.25n {vdd} 133.33n 0
++ 140.75n 0 140.83n {vdd} 143.25n {vdd} 143.33n 0 150.75n 0 150.83n {vdd} 153.25n {vdd} 153.33n 0
++ 160.75n 0 160.83n {vdd} 163.25n {vdd} 163.33n 0 170.75n 0 170.83n {vdd} 173.25n {vdd} 173.33n 0
 + 180.75n 0 180.83n {vdd} 183.25n {vdd} 183.33n 0)
 * sae: E1 to E3 of each read; in the small-split reads from 1.25 ns ahead of
 * E0, as the sae clock then rises between E0 and E1

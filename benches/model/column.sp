@@ -56,9 +56,9 @@ Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
 Rrst   rst_s     rst_n    100
 
 * flip-flop inputs, 1.25 ns ahead of the edge that takes them
-* wlen: E0 to E1 on a read, E0 to E2 on a write
-Vwlen  wlen_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0
-+ 10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0  20.75n 0 20.83n {vdd} 25.75n {vdd} 25.83n 0
+* wlen: E0 to E1 of every access
+Vwlen  wlen_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 3.25n {vdd} 3.33n 0
++ 10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0  20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0
 + 30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0)
 * wden: E0 to E2 of each write
 Vwden  wden_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0
