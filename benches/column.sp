@@ -1,4 +1,4 @@
-holsram16 column bench: far cell read after the opposite value, core read timing, 100 mV reads
+holsram16 column bench: far cell read after the opposite value, core read timing
 * ============================================================================
 * column.sp: one column with the core's wordline and sae paths
 * ============================================================================
@@ -20,21 +20,11 @@ Vvss   VSS 0 0
 
 * ---------------------------------------------------------------- schedule
 * One access every 10 ns from 2 ns: E0 +0, E1 +2.5, E2 +5, E3 +7.5 ns.
-*  access  0  1  2  3  4  5  6  7  8  9  10 11 12 13 14 15 16 17 18
-*  op      W0 W1 R  R  R  W1 W0 R  R  R  R  W0 R  W1 Rs W0 Rs W1 Rs
-*  row     15 0  15 0  15 15 0  15 15 0  15 15 15 15 15 15 15 15 15
-*  DOUT    -  -  0  1  0  0  0  1  1  0  1  1  0  0  1  1  0  0  1
+*  access  0   1   2   3   4   5   6   7   8   9   10  11  12
+*  op      W0  W1  R   R   R   W1  W0  R   R   R   R   W0  R
+*  row     15  0   15  0   15  15  0   15  15  0   15  15  15
+*  DOUT    -   -   0   1   0   0   0   1   1   0   1   1   0
 * Writes 5 and 11 pull the line of the opposite value low while DOUT holds.
-* Rs: small-split reads, whose sae fires when the split reaches
-* split_target (100 mV); the run ends at E2 of access 18.
-.param split_target = 0.1
-.csparam target = {split_target}
-* the landing check below; the split search of make sense-min-split
-* widens it, since it reads the split that each step reached
-.param landing_mv = 10
-.csparam tolerance = {landing_mv*1m}
-* 1 in the header of a mismatch sample, 0 at the nominal one
-.csparam mismatch = {MC_MM_SWITCH}
 
 * start state: every cell and the dout latch at 0
 * The operating point leaves the cells metastable, or at random under
@@ -52,27 +42,21 @@ Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
 Rrst   rst_s     rst_n    100
 
 * flip-flop inputs, 1.25 ns ahead of the edge that takes them
-* wlen: E0 to E1 of every access
+* wlen: E0 to E1 on a read, E0 to E2 on a write
 Vwlen  wlen_src  0 PWL(0 0
-+ 0.75n 0 0.83n {vdd} 3.25n {vdd} 3.33n 0         10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0
++ 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0         10.75n 0 10.83n {vdd} 15.75n {vdd} 15.83n 0
 + 20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0     30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0
-+ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 53.25n {vdd} 53.33n 0
-+ 60.75n 0 60.83n {vdd} 63.25n {vdd} 63.33n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
++ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 55.75n {vdd} 55.83n 0
++ 60.75n 0 60.83n {vdd} 65.75n {vdd} 65.83n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
 + 80.75n 0 80.83n {vdd} 83.25n {vdd} 83.33n 0     90.75n 0 90.83n {vdd} 93.25n {vdd} 93.33n 0
-+ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 113.25n {vdd} 113.33n 0
-+ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0 130.75n 0 130.83n {vdd} 133.25n {vdd} 133.33n 0
-+ 140.75n 0 140.83n {vdd} 143.25n {vdd} 143.33n 0 150.75n 0 150.83n {vdd} 153.25n {vdd} 153.33n 0
-+ 160.75n 0 160.83n {vdd} 163.25n {vdd} 163.33n 0 170.75n 0 170.83n {vdd} 173.25n {vdd} 173.33n 0
-+ 180.75n 0 180.83n {vdd} 183.25n {vdd} 183.33n 0)
-* sae: E1 to E3 of each read; in the small-split reads from 1.25 ns ahead of
-* E0, as the sae clock then rises between E0 and E1
++ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 115.75n {vdd} 115.83n 0
++ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0)
+* sae: E1 to E3 of each read
 Vsae   sae_src   0 PWL(0 0
 + 23.25n 0 23.33n {vdd} 28.25n {vdd} 28.33n 0     33.25n 0 33.33n {vdd} 38.25n {vdd} 38.33n 0
 + 43.25n 0 43.33n {vdd} 48.25n {vdd} 48.33n 0     73.25n 0 73.33n {vdd} 78.25n {vdd} 78.33n 0
 + 83.25n 0 83.33n {vdd} 88.25n {vdd} 88.33n 0     93.25n 0 93.33n {vdd} 98.25n {vdd} 98.33n 0
-+ 103.25n 0 103.33n {vdd} 108.25n {vdd} 108.33n 0 123.25n 0 123.33n {vdd} 128.25n {vdd} 128.33n 0
-+ 140.75n 0 140.83n {vdd} 148.25n {vdd} 148.33n 0 160.75n 0 160.83n {vdd} 168.25n {vdd} 168.33n 0
-+ 180.75n 0 180.83n {vdd} 188.25n {vdd} 188.33n 0)
++ 103.25n 0 103.33n {vdd} 108.25n {vdd} 108.33n 0 123.25n 0 123.33n {vdd} 128.25n {vdd} 128.33n 0)
 
 * address, one level on all four bits (row 15 or row 0), changed after the
 * previous wordline has closed
@@ -87,29 +71,18 @@ Vpre   pre_src   0 PULSE(0 {vdd} 2n 80p 80p 7.42n 10n)
 Vwden  wden_src  0 PWL(0 0
 + 2.1n 0 2.18n {vdd} 7n {vdd} 7.08n 0      12.1n 0 12.18n {vdd} 17n {vdd} 17.08n 0
 + 52.1n 0 52.18n {vdd} 57n {vdd} 57.08n 0  62.1n 0 62.18n {vdd} 67n {vdd} 67.08n 0
-+ 112.1n 0 112.18n {vdd} 117n {vdd} 117.08n 0  132.1n 0 132.18n {vdd} 137n {vdd} 137.08n 0
-+ 152.1n 0 152.18n {vdd} 157n {vdd} 157.08n 0  172.1n 0 172.18n {vdd} 177n {vdd} 177.08n 0)
++ 112.1n 0 112.18n {vdd} 117n {vdd} 117.08n 0)
 
 * data, changed at E0 of a write
-Vd     d_src     0 PWL(0 0 12n 0 12.08n {vdd} 62n {vdd} 62.08n 0 132n 0 132.08n {vdd} 152n {vdd} 152.08n 0
-+ 172n 0 172.08n {vdd})
-Vdb    db_src    0 PWL(0 {vdd} 12n {vdd} 12.08n 0 62n 0 62.08n {vdd} 132n {vdd} 132.08n 0 152n 0 152.08n {vdd}
-+ 172n {vdd} 172.08n 0)
-
-* sae clock: clk, less the E0 pulse of each small-split read and with its
-* E1 edge brought forward to the time that the control block sets.
-* Vmove carries the difference; it is zero until the control block gives
-* it those edges.
-Vclks  clks_p    0 PULSE(0 {vdd} 2n 50p 50p 1.2n 2.5n)
-Vmove  clks_s    clks_p PWL(0 0 1 0)
-Rclks  clks_s    clk_sae  100
+Vd     d_src     0 PWL(0 0 12n 0 12.08n {vdd} 62n {vdd} 62.08n 0)
+Vdb    db_src    0 PWL(0 {vdd} 12n {vdd} 12.08n 0 62n 0 62.08n {vdd})
 
 * ---------------------------------------------------------------- controller
 * the controller's wlen and sae flip-flops: wlen behind a kit clock gate
 * that never closes, sae on the clock pin
 Xgate  clk VDD VSS VSS VDD VDD enable_clk sky130_fd_sc_hd__dlclkp_1
 Xfwlen enable_clk wlen_src rst_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__dfrtp_1
-Xfsae  clk_sae sae_src rst_n VSS VSS VDD VDD SAEQ sky130_fd_sc_hd__dfrtp_1
+Xfsae  clk sae_src rst_n VSS VSS VDD VDD SAEQ sky130_fd_sc_hd__dfrtp_1
 
 * ---------------------------------------------------------------- core paths
 * as in holsram16_core: wlen through the delay cells and the decoder, sae
@@ -170,19 +143,18 @@ XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
 XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
 XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15
 XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
-* SAE pins of 15 sense amplifiers: each takes SAE on its local buffer's
-* input inverter (0.42 um PMOS, 0.84 um NMOS) and on one NAND input
-* (0.84 um PMOS, 1.26 um NMOS); the isolation, the tail and the set and
-* reset gating hang on the local buffer. Fingers of 0.63 um (PMOS) and
-* 0.7 um (NMOS), two and three an amplifier.
-XMsbufp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=18.9  L=0.15 nf=30
-XMsbufn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=31.5  L=0.15 nf=45
+* SAE pins of 15 sense amplifiers, sizes as in holsram16_senseamp:
+* isolation pair, tail, and the set and reset gating
+XMsiso  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=30
+XMstail VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=15
+XMsgp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30
+XMsgn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=25.2 L=0.15 nf=30
 
 * wire of the other 15 columns, as extracted from the drawn one: 1.7 fF a
-* column on each wordline and 2.7 fF on SAE; the drawn column's own wire
+* column on each wordline and 7.4 fF on SAE; the drawn column's own wire
 * comes from its extraction. wire scales them in the crossing runs.
 .param wire = 1
-Csae   SAE   VSS  {wire*40.5e-15}
+Csae   SAE   VSS  {wire*111e-15}
 Cwl0   WL0   VSS  {wire*25.5e-15}
 Cwl1   WL1   VSS  {wire*25.5e-15}
 Cwl2   WL2   VSS  {wire*25.5e-15}
@@ -206,127 +178,12 @@ Cdout  DOUT  VSS  10f
 
 * ---------------------------------------------------------------- analysis
 .control
-save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(clks_s) v(xdut.xcol.xsa.iso)
-+ v(xdut.xcol.xsa.q)
-
-* ---- small-split reads: their sae clock edges
-* ISO, the amplifier's isolation phase, is taken at 50 %: the moment that
-* the latch samples. The run stops twice. After the present reads, read 14
-* is aimed from read 8 of the same row and datum: ISO where read 8's split
-* reached the target, less read 8's sae clock to ISO delay. That first aim
-* lands high, because ISO then rises later with both isolation devices on,
-* and because its edge kicks the lines apart as it cuts them. After read
-* 14, reads 16 and 18 are aimed again with read 14's delay, and earlier
-* by the time that read 14's landed split ran ahead of read 8's.
-compose smalls  values 14 16 18
-compose sources values 8  12 8
-compose data    values 1  0  1
-let rises = vector(3)
-let count = 1
-
-stop when time > 131n
-tran 20p 187n 0 20p
+save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(xdut.xcol.xsa.q)
+tran 20p 132.01n 0 20p
 
 * The dout latch's nodeset stands alone on its line, where a name that
 * the netlist lacks only warns; reading the saved node errors instead.
 let latch_start = v(xdut.xcol.xsa.q)[0]
-
-let parting = abs(v(bl) - v(blb))
-let start = 2n + sources[0]*10n
-meas tran parted when parting=$&target rise=1 td=$&start
-meas tran cut when v(xdut.xcol.xsa.iso)=$&half rise=1 td=$&start
-let edge = start + 2.4n
-meas tran clocked when v(clks_s)=$&half rise=1 td=$&edge
-let rises[0] = 2n + smalls[0]*10n + (parted - start) - (cut - clocked) - 25p
-
-while count lt 4
-  * Vmove = wanted clock less clk, at every corner of either, for the
-  * first count small-split reads
-  set moved = "0 0"
-  let i = 0
-  while i lt count
-    let begin = 2n + smalls[i]*10n
-    let rise = rises[i]
-    if (rise lt begin - 1n) or (rise gt begin + 2.45n)
-      let which = smalls[i]
-      echo "Error: small-split read $&which: its sae clock edge falls outside E0 - 1 ns to E1"
-      quit 1
-    end
-    let points = vector(10)
-    let points[0] = (rise lt begin ? rise : begin) - 10p
-    let points[1] = begin
-    let points[2] = begin + 50p
-    let points[3] = begin + 1.25n
-    let points[4] = begin + 1.3n
-    let points[5] = begin + 2.5n
-    let points[6] = begin + 2.55n
-    let points[7] = rise
-    let points[8] = rise + 50p
-    let points[9] = begin + 2.56n
-    let a = 0
-    while a lt 9
-      let b = 0
-      while b lt 9 - a
-        if points[b] gt points[b+1]
-          let swap = points[b]
-          let points[b] = points[b+1]
-          let points[b+1] = swap
-        end
-        let b = b + 1
-      end
-      let a = a + 1
-    end
-    let last = 0
-    let b = 0
-    while b lt 10
-      let t = points[b]
-      if t gt last + 0.1p
-        let up = (t - begin)/50p
-        let down = (t - begin - 1.25n)/50p
-        let again = (t - begin - 2.5n)/50p
-        let wanted = (t - rise)/50p
-        let up = up lt 0 ? 0 : (up gt 1 ? 1 : up)
-        let down = down lt 0 ? 0 : (down gt 1 ? 1 : down)
-        let again = again lt 0 ? 0 : (again gt 1 ? 1 : again)
-        let wanted = wanted lt 0 ? 0 : (wanted gt 1 ? 1 : wanted)
-        let level = supply*(wanted - up + down - again)
-        set moved = "$moved $&t $&level"
-        let last = t
-      end
-      let b = b + 1
-    end
-    let i = i + 1
-  end
-  alter @vmove[pwl] = [ $moved ]
-  delete all
-
-  if count eq 1
-    * read 14 as it came: its delay, and its split against read 8's
-    stop when time > 150n
-    resume
-    let parting = abs(v(bl) - v(blb))
-    let begin = 2n + smalls[0]*10n
-    meas tran cut when v(xdut.xcol.xsa.iso)=$&half rise=1 td=$&begin
-    meas tran held find parting at=$&cut
-    let edge = begin - 1.1n
-    meas tran clocked when v(clks_s)=$&half rise=1 td=$&edge
-    let delay = cut - clocked
-    let start = 2n + sources[0]*10n
-    meas tran plain when parting=$&held rise=1 td=$&start
-    let ahead = (plain - start) - (cut - begin)
-    let i = 1
-    while i lt 3
-      let start = 2n + sources[i]*10n
-      meas tran reached when parting=$&target rise=1 td=$&start
-      let rises[i] = 2n + smalls[i]*10n + (reached - start) - ahead - delay - 25p
-      let i = i + 1
-    end
-    let count = 3
-  else
-    resume
-    let count = 4
-  end
-end
 
 * reads: access, row and DOUT expected
 compose reads    values 2  3 4  7  8  9 10 12
@@ -391,41 +248,6 @@ meas tran held11 min v(dout) from=112n to=124.4n
 let hold_errors = (held5 gt half) + (held11 lt half)
 
 print read_errors hold_errors bl_split_mv split_300ps_mv t_develop_ns t_window_ns t_sense_ns
-
-* ---- small-split reads: the split at ISO 50 %, and DOUT before E2
-let parting = abs(v(bl) - v(blb))
-let small_split_errors = 0
-let split_small = supply
-let landing = 0
-let i = 0
-while i lt 3
-  let begin = 2n + smalls[i]*10n
-  let bit = data[i]
-  meas tran cut when v(xdut.xcol.xsa.iso)=$&half rise=1 td=$&begin
-  meas tran held find parting at=$&cut
-  let split_small = held lt split_small ? held : split_small
-  let miss = abs(held - target)
-  if i gt 0
-    let landing = miss gt landing ? miss : landing
-  end
-  let sample = begin + 4.9n
-  meas tran level find v(dout) at=$&sample
-  let seen = level gt half
-  if seen ne bit
-    let small_split_errors = small_split_errors + 1
-  end
-  let i = i + 1
-end
-let split_at_sae_mv = split_small*1000
-
-* At the nominal sample reads 16 and 18 must land within 10 mV of the
-* target; read 14 is the first aim.
-if (mismatch eq 0) and (landing gt tolerance)
-  let off_mv = landing*1000
-  echo "Error: the small-split reads landed $&off_mv mV from split_target"
-  quit 1
-end
-print split_at_sae_mv small_split_errors
 
 * run statistics for the bench time table
 rusage all

@@ -174,7 +174,7 @@ module logic_tb;
   function automatic logic [4:0] controls(input int edge_index, input logic write);
     case (edge_index)
       0:       return {1'b1, 1'b1,  1'b0,   write, 1'b0};
-      1:       return {1'b1, 1'b0,  ~write, write, 1'b0};
+      1:       return {1'b1, write, ~write, write, 1'b0};
       2:       return {1'b1, 1'b0,  ~write, 1'b0,  1'b0};
       default: return {1'b0, 1'b0,  1'b0,   1'b0,  1'b1};
     endcase

@@ -20,12 +20,10 @@ The cell is a ratioed 6T cell whose pull-down is twice the access width
 and whose pull-up equals it. Each bitline pair has a PMOS precharge and
 equaliser, an NMOS write driver gated by write enable, and an untrimmed
 current-latch sense amplifier with PMOS bitline isolation. The latch is
-two cross-coupled inverters over an NMOS tail. A local buffer in each
-amplifier takes sae in two phases: the first cuts the isolation, and the
-second, two gates later, switches the tail. When sae falls the tail stops
-first and the isolation reconnects after it. The latch nodes set and reset
-a NAND2 latch through gates that the tail phase enables, so dout holds
-the last read while the latch nodes are precharged and through any write. The
+two cross-coupled inverters over an NMOS tail switched by sae, and the
+isolation devices cut it off the bitlines as it fires. Its two nodes set
+and reset a NAND2 latch through gates that sae enables, so dout holds the
+last read while the latch nodes are precharged and through any write. The
 row decoder is two static 2-to-4 predecoders, enabled by wlen, feeding 16
 NAND2 and inverter wordline drivers. The access controller is
 SystemVerilog on sky130_fd_sc_hd, taken through the stock OpenROAD flow.
@@ -123,10 +121,10 @@ table below. All controls change only on clk edges, from flip-flops.
      - address and data latched, precharge off, wlen and wden high
    * - E1 (2.5 ns)
      - sae high (latch fires, dout loads), wlen low
-     - wlen low
+     - none
    * - E2 (5.0 ns)
      - none
-     - wden low
+     - wlen and wden low
    * - E3 (7.5 ns)
      - precharge on, sae low
      - precharge on
@@ -134,9 +132,7 @@ table below. All controls change only on clk edges, from flip-flops.
      - next access
      - next access
 
-Precharge and wordline never overlap, and a written row closes a phase
-before wden falls, so no open row meets an undriven bitline. The sense
-amplifier's latch meets
+Precharge and wordline never overlap. The sense amplifier's latch meets
 the bitlines again only under precharge. With the clock stopped and every
 control idle (precharge on, wordlines, sae and wden low) the macro is in
 standby. A word never written since power-up reads as an unknown value.
@@ -301,46 +297,6 @@ at sae 1586.6 mV, sf_hot), so the column bench also prints the split
 and 577.0 to 867.6 mV at sf_hot, with every read right. No unselected
 wordline rose above 22 mV.
 
-The sense amplifier is proved at the split that it must resolve. The
-column bench fires sae, through the kit flip-flop and the sae buffer, when
-the far cell's split reaches 100 mV at the latch's sampling instant (the
-isolation phase ISO at 50 %), on the extracted column, reading 1 after 0
-and 0 after 1. Its offset is found with the bitlines held apart by DC
-sources (latch_offset bench), on the extraction and on the schematic. The
-figures are given in the following table; the runs are `signoff sim` runs
-of the column and latch_offset benches and `make sense-min-split` on the
-amplifier of commit efc00fb (doc/notes/sense_amp_small_split.md,
-latch_offset.md and sense_min_split.md).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - Value
-     - Where
-   * - Split at sae, nominal sample, aimed at 100 mV
-     - 94.2 mV (tt), 94.8 mV (ff_hot)
-     - extracted column
-   * - Small-split reads, 30 mismatch samples
-     - 0 errors, splits 89.8 to 98.4 mV
-     - ss_cold, extracted column
-   * - Smallest split read right, nominal sample (sense_min_split_mv)
-     - at most 11.7 mV (ss_cold), 1.5 mV (fs_cold, sf_hot)
-     - extracted column
-   * - Flip point, schematic
-     - -0.07 to 0.07 mV
-     - tt, ss_cold, ff_hot
-   * - Flip point, extracted
-     - 1.39 to 3.30 mV
-     - tt, ss_cold, ff_hot
-   * - Offset, extracted less schematic (offset_mv)
-     - 1.32 to 3.22 mV (limit 10 mV either way)
-     - every corner
-   * - Offset of the latch pair, 3 sigma, by its area
-     - about 25 mV (estimate: 3.36 / 0.3 um pair)
-     - design target under 50 mV
-
 6 Standby current and power
 ===========================
 
@@ -379,10 +335,9 @@ of this power deck (doc/notes/flow_clock_power.md).
 ======
 
 The drawn column (precharge, 16 cells, write driver and sense amplifier,
-with its tap rows) is 6.30 um wide and 68.0 um tall, 428.62 um2 by
+with its tap rows) is 6.30 um wide and 53.9 um tall, 339.54 um2 by
 signoff's holsram16_column.area_um2 (layout/holsram16_column.tcl, SIGNOFF
-PASS in the same run). The sense amplifier with its local sae buffer is
-37.1 um of that height. A cell is 6.30 um by 1.30 um (8.19 um2). The rest
+PASS in the same run). A cell is 6.30 um by 1.30 um (8.19 um2). The rest
 of the macro is not drawn, so its area is an estimate, built up in the
 following table.
 
@@ -394,23 +349,23 @@ following table.
      - Area (um2)
      - Basis
    * - 16 columns
-     - 6857.9
+     - 5432.6
      - 16 times the drawn column
    * - Row decoder and drivers
      - 250
      - 16 drivers, each the 1.30 um row pitch by an assumed 6 um, and two
        predecoders taken as 60 um2 each; not drawn
    * - Controller
-     - 1880
-     - 1316.3 um2 of placed cells (the flow's final report) at 70 %
-       utilisation; the flow's own floorplan, at 20 %, is 4028.9 um2
+     - 1847
+     - 1292.5 um2 of placed cells (the flow's final report) at 70 %
+       utilisation; the flow's own floorplan, at 20 %, is 4473.6 um2
    * - Core buffers
      - 379
      - 44 kit cells (address, data and control buffers, delay cells and
        the data complement inverters), 265.3 um2 by the kit's Liberty at
        70 % utilisation
    * - Macro
-     - about 9400
+     - about 7900
      - sum, before routing between the blocks
 
 8 Sizing changes
@@ -466,16 +421,6 @@ the runs behind each change.
        its clock edge at ss, which a release from a rising-edge flip-flop
        cannot meet for both register groups.
      - flow_reset_release.md
-   * - Sense amplifier: isolation and tail from two phases of a local sae
-       buffer; latch NMOS 3.36 / 0.3 um instead of 2 / 0.5 um, latch PMOS
-       1 / 0.15 um instead of 1 / 0.5 um, isolation 4 um instead of 1 um,
-       dout latch pull-ups 0.84 um instead of 0.42 um
-     - On the slow sae edge the tail conducted while the isolation did,
-       and a 182 mV split read wrong. The pair's area keeps the 3-sigma
-       offset near 25 mV; the wider isolation lets the latch nodes follow
-       a fast bitline; the pull-ups win back part of the local buffer's
-       delay.
-     - sense_amp_small_split.md
 
 9 Model
 =======

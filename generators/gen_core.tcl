@@ -8,36 +8,11 @@ set bits    16
 set drawn   15
 set kit     sky130_fd_sc_hd
 
-# Wire loads of a schematic column (fF), as extracted from the drawn one
-# (the total of every capacitor on the net, layout of commit efc00fb):
-# each bitline, its share of each wordline and control line, its dout, and
-# the nets inside its sense amplifier
-set bitline_ff   11.4
+# Wire loads of a schematic column (fF), as extracted from the drawn one:
+# each bitline, and its share of each wordline and control line
+set bitline_ff   8.7
 set wordline_ff  1.7
-set control_ff   {pre_b_i 1.7 sae_i 2.7 wden_i 1.65}
-set dout_ff      1.24
-set amplifier_ff {
-    sa 6.45  sab 6.45  tail 2.19  iso 4.19  saen 2.01  fireb 2.88  fire 12.06
-    nfire 0.66  ra 2.09  rb 2.09  resb 3.26  setb 3.47  nres 0.58  nset 0.58
-    q 2.56  qb 3.37  nq 0.51  nqb 0.50
-}
-
-# Each amplifier net must be a net of the amplifier's schematic: a load on
-# a name that is not would sit on a node of its own and load nothing.
-set channel [open [file join [file dirname [info script]] .. spice holsram16_senseamp.sp]]
-set amplifier_nets {}
-foreach line [split [read $channel] \n] {
-    if {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__} $line -> d g s b]} {
-        lappend amplifier_nets {*}[string tolower [list $d $g $s $b]]
-    }
-}
-close $channel
-foreach {net load} $amplifier_ff {
-    if {$net ni $amplifier_nets} {
-        puts stderr "gen_core: $net is not a net of holsram16_senseamp"
-        exit 1
-    }
-}
+set control_ff   {pre_b_i 1.7 sae_i 7.4 wden_i 1.7}
 
 proc cell {name args} {
     global kit
@@ -129,13 +104,5 @@ for {set r 0} {$r < $words} {incr r} {
 }
 foreach {net load} $control_ff {
     puts [format "C%-9s %-8s VSS {wire*%ge-15}" $net $net [expr {$schematic * $load}]]
-}
-puts "* the amplifiers' own wiring, on nets inside each schematic column"
-for {set c 0} {$c < $bits} {incr c} {
-    if {$c == $drawn} continue
-    puts [format "Cdout%-2d DOUT%d VSS {wire*%ge-15}" $c $c $dout_ff]
-    foreach {net load} $amplifier_ff {
-        puts [format "Csa%s%-2d xcol%d.xsa.%s VSS {wire*%ge-15}" $net $c $c $net $load]
-    }
 }
 puts ".ends holsram16_core"

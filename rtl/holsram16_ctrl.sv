@@ -32,7 +32,7 @@ module holsram16_ctrl (
   // capture clock gate
   // The latch inside holds ready & ce while clk is low, so the gated clock
   // pulses only on the edge that starts an access. The 4x cell drives the
-  // 20 capture flip-flops.
+  // 21 capture flip-flops.
   sky130_fd_sc_hd__dlclkp_4 capture_gate (
       .CLK  (clk),
       .GATE (start),
@@ -49,14 +49,16 @@ module holsram16_ctrl (
       .GCLK (enable_clk)
   );
 
-  // address and data
+  // address, data and direction
   always_ff @(posedge capture_clk or negedge rst_n) begin
     if (!rst_n) begin
-      a_q <= 4'd0;
-      d_q <= 16'd0;
+      a_q  <= 4'd0;
+      d_q  <= 16'd0;
+      we_q <= 1'b0;
     end else begin
-      a_q <= addr;
-      d_q <= din;
+      a_q  <= addr;
+      d_q  <= din;
+      we_q <= we;
     end
   end
 
@@ -81,17 +83,10 @@ module holsram16_ctrl (
     if (!rst_n) begin
       wlen <= 1'b0;
       wden <= 1'b0;
-      we_q <= 1'b0;
     end else begin
-      // wlen: E0 to E1; wden, write only: E0 to E2
-      // A write's row closes a phase before wden falls, so that no open row
-      // meets a floating bitline: the wordline's fall comes through the
-      // decoder, 0.5 ns behind wden's at ss.
-      wlen <= start;
+      // read: E0 to E1; write: E0 to E2
+      wlen <= start | ((phase == 2'd1) & we_q);
       wden <= (start & we) | ((phase == 2'd1) & we_q);
-      // direction, taken with wden from the same clock gate: we then has
-      // one hold requirement, not two that lag by different amounts
-      we_q <= start ? we : we_q;
     end
   end
 

@@ -6,47 +6,18 @@
 
 .subckt holsram16_senseamp BL BLB SAE DOUT VDD VSS
 
-* local sae buffer: ISO cuts the isolation, then FIRE starts the tail
-* The global SAE edge is slow (one buf_12 into 16 columns), and an isolation
-* device still on when the tail conducts lets the tail pull both bitlines
-* down with the latch. FIRE = SAE and ISO, so on the rise the tail waits two
-* gates for the cut, and on the fall the NAND answers SAE at once while
-* ISO's weak pull-down holds the isolation off until the tail has stopped.
-* input inverter skewed low, so it trips early on the slow SAE rise
-XMpbuf  SAEN  SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnbuf  SAEN  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* cut: strong pull-up; reconnect: weak pull-down, after the tail is off
-XMpiso  ISO   SAEN  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMniso  ISO   SAEN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* FIREB = NAND (SAE, ISO)
-XMpfa   FIREB SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpfb   FIREB ISO   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnfa   FIREB ISO   nfire VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-XMnfb   nfire SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-* tail gate and the set and reset gating, about 10 fF; the NAND and this
-* inverter are wide because every read waits on them
-XMpfire FIRE  FIREB VDD   VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3  ps=7.3
-XMnfire FIRE  FIREB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* isolation, on while SAE low
+XMisa   SA    SAE   BL    VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMisb   SAB   SAE   BLB   VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* isolation, on while ISO low
-* 4 um: the latch node lags a bitline that falls up to 3 V/ns by its RC,
-* and the node keeps only part of the split; wider adds kick on the lines
-XMisa   SA    ISO   BL    VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMisb   SAB   ISO   BLB   VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-
-* latch: the NMOS pair decides, so its area sets the offset
-* sigma Vt 11 mV at 1 x 0.3 um scales to 6.0 mV at 3.36 x 0.3 um (1 um2),
-* so the pair's difference is 8.5 mV sigma, 25 mV at 3 sigma against 50 mV.
-* L 0.3 um rather than 0.5 draws more current from the same area, so the
-* nodes part sooner.
-XMna    SA    SAB   TAIL  VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.3  nf=1 ad=0.9744 as=0.9744 pd=7.3  ps=7.3
-XMnb    SAB   SA    TAIL  VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.3  nf=1 ad=0.9744 as=0.9744 pd=7.3  ps=7.3
-* PMOS pair stays off until the nodes part, so its mismatch counts little;
-* minimum length keeps its gates off the latch nodes
-XMpa    SA    SAB   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMpb    SAB   SA    VDD   VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* latch: long NMOS pair sets the offset (3 sigma under 50 mV)
+XMna    SA    SAB   TAIL  VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.5  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMnb    SAB   SA    TAIL  VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.5  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* PMOS pair stays off until the nodes part, so its mismatch counts little
+XMpa    SA    SAB   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMpb    SAB   SA    VDD   VDD sky130_fd_pr__pfet_01v8 W=1.0  L=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 * tail: wide and short, the pair limits the current
-XMtail  TAIL  FIRE  VSS   VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMtail  TAIL  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * node sensing inverters, high threshold: only the falling side moves them
 XMpra   RA    SA    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -54,27 +25,25 @@ XMnra   RA    SA    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 XMprb   RB    SAB   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMnrb   RB    SAB   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set and reset gated by FIRE
+* set and reset gated by SAE
 * A write pulls one latch node to about |Vtp| through the isolation while
-* SAE is low; the gating keeps that from reaching the dout latch. FIRE opens
-* it with the tail and closes it before the latch nodes precharge.
-XMprs   RESB  FIRE  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SAE is low; the gating keeps that from reaching the dout latch.
+XMprs   RESB  SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMprr   RESB  RA    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnrs   RESB  RA    nres  VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnre   nres  FIRE  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpss   SETB  FIRE  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnre   nres  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpss   SETB  SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpsr   SETB  RB    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnss   SETB  RB    nset  VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnse   nset  FIRE  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnse   nset  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dout latch, NAND2 pair: Q = NAND (SETB, QB), QB = NAND (RESB, Q)
-* 0.84 um pull-ups: each read's DOUT waits on one of them
-XMpq1   Q     SETB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpq2   Q     QB    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpq1   Q     SETB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpq2   Q     QB    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnq1   Q     SETB  nq    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMnq2   nq    QB    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpqb1  QB    RESB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpqb2  QB    Q     VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpqb1  QB    RESB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpqb2  QB    Q     VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnqb1  QB    RESB  nqb   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMnqb2  nqb   Q     VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -163,8 +163,8 @@ while trial lt steps
     end
     if $slot eq 1
       set rising = ( )
-      set falling = ( wlen )
-      set high = ( wden pre_b )
+      set falling = ( )
+      set high = ( wlen wden pre_b )
       set low = ( sae ready )
     end
     if $slot eq 2

@@ -56,9 +56,9 @@ Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
 Rrst   rst_s     rst_n    100
 
 * flip-flop inputs, 1.25 ns ahead of the edge that takes them
-* wlen: E0 to E1 of every access
-Vwlen  wlen_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 3.25n {vdd} 3.33n 0
-+ 10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0  20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0
+* wlen: E0 to E1 on a read, E0 to E2 on a write
+Vwlen  wlen_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0
++ 10.75n 0 10.83n {vdd} 13.25n {vdd} 13.33n 0  20.75n 0 20.83n {vdd} 25.75n {vdd} 25.83n 0
 + 30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0)
 * wden: E0 to E2 of each write
 Vwden  wden_s    0 PWL(0 0 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0
@@ -143,13 +143,12 @@ Xtwin WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=5.88  L=0.15 nf=14
 XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=11.76 L=0.15 nf=14
 XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=5.88  L=0.15 nf=14
-* SAE pins of 14 sense amplifiers: each takes SAE on its local buffer's
-* input inverter (0.42 um PMOS, 0.84 um NMOS) and on one NAND input
-* (0.84 um PMOS, 1.26 um NMOS); the isolation, the tail and the set and
-* reset gating hang on the local buffer. Fingers of 0.63 um (PMOS) and
-* 0.7 um (NMOS), two and three an amplifier.
-XMsbufp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=17.64 L=0.15 nf=28
-XMsbufn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=29.4  L=0.15 nf=42
+* SAE pins of 14 sense amplifiers, sizes as in holsram16_senseamp:
+* isolation pair, tail, and the set and reset gating
+XMsiso  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=28.0  L=0.15 nf=28
+XMstail VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=56.0  L=0.15 nf=14
+XMsgp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=11.76 L=0.15 nf=28
+XMsgn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=23.52 L=0.15 nf=28
 * PRE_B pins of 14 precharge blocks, WDEN pins of 14 write drivers
 XMpbl   VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=28.0 L=0.15 nf=28
 XMpeq   VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=7.0  L=0.15 nf=14
@@ -177,7 +176,7 @@ Cwl13  WL13   VSS  {wire*25.5e-15}
 Cwl14  WL14   VSS  {wire*25.5e-15}
 Cwl15  WL15   VSS  {wire*25.5e-15}
 Cpre_b PRE_B  VSS  {wire*25.5e-15}
-Csae   SAE    VSS  {wire*40.5e-15}
+Csae   SAE    VSS  {wire*111e-15}
 Cwden  WDEN_I VSS  {wire*25.5e-15}
 
 * output loads as in the access bench: a kit flip-flop's D pin and wire

@@ -101,15 +101,14 @@ XMoff0  VDD wl0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16
 XMon15  VDD wl15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16
 XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=16
 XMoff15 VDD wl15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16
-* SAE pins of 16 sense amplifiers: each takes SAE on its local buffer's
-* input inverter (0.42 um PMOS, 0.84 um NMOS) and on one NAND input
-* (0.84 um PMOS, 1.26 um NMOS); the isolation, the tail and the set and
-* reset gating hang on the local buffer. Fingers of 0.63 um (PMOS) and
-* 0.7 um (NMOS), two and three an amplifier.
-XMsbufp VDD sae_i VDD VDD sky130_fd_pr__pfet_01v8 W=20.16 L=0.15 nf=32
-XMsbufn VSS sae_i VSS VSS sky130_fd_pr__nfet_01v8 W=33.6  L=0.15 nf=48
+* SAE pins of 16 sense amplifiers, sizes as in holsram16_senseamp:
+* isolation pair, tail, and the set and reset gating
+XMsiso  VDD sae_i VDD VDD sky130_fd_pr__pfet_01v8 W=32.0  L=0.15 nf=32
+XMstail VSS sae_i VSS VSS sky130_fd_pr__nfet_01v8 W=64.0  L=0.15 nf=16
+XMsgp   VDD sae_i VDD VDD sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 nf=32
+XMsgn   VSS sae_i VSS VSS sky130_fd_pr__nfet_01v8 W=26.88 L=0.15 nf=32
 
-* wire of 16 columns, 1.7 fF a column on each wordline and 2.7 fF on
+* wire of 16 columns, 1.7 fF a column on each wordline and 7.4 fF on
 * sae, as extracted from the drawn column
 .param wire = 1
 Cwl0   wl0   VSS {wire*27.2e-15}
@@ -128,7 +127,7 @@ Cwl12  wl12  VSS {wire*27.2e-15}
 Cwl13  wl13  VSS {wire*27.2e-15}
 Cwl14  wl14  VSS {wire*27.2e-15}
 Cwl15  wl15  VSS {wire*27.2e-15}
-Csae   sae_i VSS {wire*43.2e-15}
+Csae   sae_i VSS {wire*118.4e-15}
 
 * Input pins of the core's other first stages, from the kit's Liberty at
 * tt_025C_1v80, rounded up: buf_2 1.73 fF, buf_12 9.19 fF, clkdlybuf4s50_1

@@ -44,8 +44,8 @@ E0 that starts the access).
 | edge | read | write |
 |---|---|---|
 | E0 (0 ns) | address latched, precharge off, wlen high | address and data latched, precharge off, wlen and wden high |
-| E1 (2.5 ns) | sae high, wlen low | wlen low |
-| E2 (5.0 ns) | | wden low |
+| E1 (2.5 ns) | sae high, wlen low | |
+| E2 (5.0 ns) | | wlen and wden low |
 | E3 (7.5 ns) | precharge on, sae low | precharge on |
 
 ## 2 Results
@@ -170,7 +170,7 @@ each size beside its device. The table below lists them.
 | holsram16_bitcell | two halves, cross-coupled |
 | holsram16_precharge | two 1 um PMOS pull-ups and a 0.5 um equaliser |
 | holsram16_writedrv | two series NMOS a line, 2 um each |
-| holsram16_senseamp | local sae buffer whose ISO phase cuts the 4 um PMOS isolation before its FIRE phase starts the 4 um tail, latch of 3.36/0.3 um NMOS and 1/0.15 um PMOS, dout latch whose set and reset are gated by FIRE |
+| holsram16_senseamp | PMOS isolation, latch of 2/0.5 um NMOS and 1/0.5 um PMOS with a 4 um tail, dout latch whose set and reset are gated by sae |
 | holsram16_predec | static 2-to-4 of NAND3 and inverters, enabled by wlen |
 | holsram16_wldrv | NAND2 and an inverter of 1 um / 2 um into 32 access gates |
 | holsram16_colsch, holsram16_column | 16 cells, precharge, write driver and sense amplifier; holsram16_column is column 15, drawn, and its schematic wraps holsram16_colsch for LVS |
@@ -184,13 +184,12 @@ layout/holsram16_periph.tcl, short Magic scripts on the kit's device
 generators (`make layout` writes build/layout/holsram16_column.gds). Its
 floorplan is given in layout/FLOORPLAN.md, and its layout is shown below
 (doc/column_layout.png, made by `make plots` from the GDS of commit
-efc00fb, precharge on the left, sense amplifier on the right).
+7a6ed8c, precharge on the left, sense amplifier on the right).
 
 ![drawn column](doc/column_layout.png)
 
-The column is 6.30 um wide and 68.0 um tall (428.62 um2 by signoff's
-holsram16_column.area_um2), 37.1 um of it the sense amplifier with its
-local sae buffer. A cell is 6.30 um by 1.30 um (8.19 um2). Odd
+The column is 6.30 um wide and 53.9 um tall (339.54 um2 by signoff's
+holsram16_column.area_um2). A cell is 6.30 um by 1.30 um (8.19 um2). Odd
 rows are mirrored, so two neighbouring rows share their VSS and VDD
 contacts on one edge and their BL and BLB contacts on the other.
 Wordlines run in metal1 across the column, with poly only inside a cell.
@@ -230,11 +229,11 @@ signoff/holsram16.toml judges every row of the specification, and
 signoff/holsram16_column.toml judges the drawn column alone (DRC, LVS,
 extraction, its column row and the layout fault). Further targets run
 outside CI: `make crossings` runs the block benches at the crossings of the
-ranges (doc/crossings.rst), `make senseamp` reads 100 mV splits with the
-sense amplifier alone on a bitline pair, `make sense-min-split` finds the
-smallest split that the column reads right (doc/notes/sense_min_split.md),
-and `make plots` redraws the datasheet's plots from the GDS and a finished
-sign-off run (matplotlib from PyPI, in a local virtual environment).
+ranges (doc/crossings.rst), `make model-table` makes the model's whole
+timing table, `make model-offgrid` compares the model with the macro off
+the grid (doc/notes/model_offgrid.md), and `make plots` redraws the
+datasheet's plots from the GDS and a finished sign-off run (matplotlib
+from PyPI, in a local virtual environment).
 
 ## 6 Layout of the repository
 
@@ -248,7 +247,7 @@ The sources are organised as in the following table.
 | model/ | real-number model of the macro (controller RTL and core model) and its timing table |
 | flow/, mk/ | stock OpenROAD flow settings, constraints and script of the controller, its make rules |
 | tcl/ | the product's own Tcl: the margin extractor (snm.tcl) and the timing-table reader (timing_table.tcl) |
-| benches/ | ngspice decks of the benches and their drivers (snm, logic, model in benches/model/, sense-amplifier split search, crossing summary, bench times); the Icarus logic bench and reset test |
+| benches/ | ngspice decks of the benches and their drivers (snm, logic, model in benches/model/, crossing summary, bench times); the Icarus logic bench and reset test |
 | generators/ | scripts that type out the core netlist, the stimulus and start-state decks, the controller's SPICE netlist, the model's timing table and the documents' timing tables; each output says that it is generated |
 | signoff/ | sign-off configurations of the macro and the drawn column, the copy of the locked limits, open items |
 | tests/ | unit tests of the margin extractor, the pattern driver, the model check and the macro model, their inputs, planted faults |

@@ -1,5 +1,12 @@
 # Sense amplifier latch: built-in offset of the drawn layout
 
+The product carries the mirrored layout of the 2.0/0.5 latch (the row
+"mirrored, latch 2.0/0.5" below; in the sign-off configuration's latch
+offset bench of this tree, offset_mv 1.03 mV at tt, 0.88 mV at ss_cold
+and -4.39 mV at ff_hot). The layout for the local sae buffer amplifier
+was drawn and measured as well, and held back with that amplifier
+(sense_amp_small_split.md).
+
 With BL and BLB held apart by DC sources, the schematic amplifier flips at
 0 mV and the drawn one only when BL sits 28 to 35 mV under BLB. The two
 latch pairs were drawn side by side in one orientation between dummies,

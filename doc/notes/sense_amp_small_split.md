@@ -1,5 +1,20 @@
 # Sense amplifier: a small split read wrong
 
+## Status: held back from the product
+
+The amplifier and bench described here were built and measured, and then
+held back: with the drawn column extracted for this amplifier, the power
+bench at tt gave 1.136 mW (controller 0.508, core 0.628) without the
+amplifier's wire loads on the fifteen schematic columns and 1.249 mW
+(core 0.740) with them, against the specification's 1 mW; the same bench
+on the earlier amplifier, core and layout with the same controller gave
+1.020 mW (core 0.511). The product keeps the earlier amplifier, whose
+latch is now drawn mirrored (latch_offset.md), so a small split still reads
+wrong and the reads rest on a full bitline swing. The netlist and the
+column bench of this note are not in the tree; the sizes are given below.
+The self-timed read, which ends the bitline swing at sae, is where the
+power for this amplifier can come from.
+
 ## Failure
 
 With sae moved 0.85 ns earlier in the column bench at ss_cold, so that the
@@ -86,3 +101,50 @@ every read was right: small_split_errors 0 with split_at_sae_mv from
 from 0.906 to 0.961. Five samples at fs_cold and five at sf_hot
 (`--corner fs_cold,sf_hot --samples 5`) gave no error either, with
 split_at_sae_mv from 84.6 to 103.4 and from 95.5 to 101.0.
+
+## Devices of the held-back amplifier
+
+Drain, gate, source and bulk as in the netlist of commit 1d47047 (W and L
+in um).
+
+| device | drain | gate | source | type | W | L |
+|---|---|---|---|---|---|---|
+| XMpbuf | SAEN | SAE | VDD | pfet | 0.42 | 0.15 |
+| XMnbuf | SAEN | SAE | VSS | nfet | 0.84 | 0.15 |
+| XMpiso | ISO | SAEN | VDD | pfet | 2.52 | 0.15 |
+| XMniso | ISO | SAEN | VSS | nfet | 0.42 | 0.3 |
+| XMpfa | FIREB | SAE | VDD | pfet | 0.84 | 0.15 |
+| XMpfb | FIREB | ISO | VDD | pfet | 0.84 | 0.15 |
+| XMnfa | FIREB | ISO | nfire | nfet | 1.26 | 0.15 |
+| XMnfb | nfire | SAE | VSS | nfet | 1.26 | 0.15 |
+| XMpfire | FIRE | FIREB | VDD | pfet | 3.36 | 0.15 |
+| XMnfire | FIRE | FIREB | VSS | nfet | 0.84 | 0.15 |
+| XMisa | SA | ISO | BL | pfet | 4.0 | 0.15 |
+| XMisb | SAB | ISO | BLB | pfet | 4.0 | 0.15 |
+| XMna | SA | SAB | TAIL | nfet | 3.36 | 0.3 |
+| XMnb | SAB | SA | TAIL | nfet | 3.36 | 0.3 |
+| XMpa | SA | SAB | VDD | pfet | 1.0 | 0.15 |
+| XMpb | SAB | SA | VDD | pfet | 1.0 | 0.15 |
+| XMtail | TAIL | FIRE | VSS | nfet | 4.0 | 0.15 |
+| XMpra | RA | SA | VDD | pfet | 0.84 | 0.15 |
+| XMnra | RA | SA | VSS | nfet | 0.42 | 0.15 |
+| XMprb | RB | SAB | VDD | pfet | 0.84 | 0.15 |
+| XMnrb | RB | SAB | VSS | nfet | 0.42 | 0.15 |
+| XMprs | RESB | FIRE | VDD | pfet | 0.42 | 0.15 |
+| XMprr | RESB | RA | VDD | pfet | 0.42 | 0.15 |
+| XMnrs | RESB | RA | nres | nfet | 0.84 | 0.15 |
+| XMnre | nres | FIRE | VSS | nfet | 0.84 | 0.15 |
+| XMpss | SETB | FIRE | VDD | pfet | 0.42 | 0.15 |
+| XMpsr | SETB | RB | VDD | pfet | 0.42 | 0.15 |
+| XMnss | SETB | RB | nset | nfet | 0.84 | 0.15 |
+| XMnse | nset | FIRE | VSS | nfet | 0.84 | 0.15 |
+| XMpq1 | Q | SETB | VDD | pfet | 0.84 | 0.15 |
+| XMpq2 | Q | QB | VDD | pfet | 0.84 | 0.15 |
+| XMnq1 | Q | SETB | nq | nfet | 0.84 | 0.15 |
+| XMnq2 | nq | QB | VSS | nfet | 0.84 | 0.15 |
+| XMpqb1 | QB | RESB | VDD | pfet | 0.84 | 0.15 |
+| XMpqb2 | QB | Q | VDD | pfet | 0.84 | 0.15 |
+| XMnqb1 | QB | RESB | nqb | nfet | 0.84 | 0.15 |
+| XMnqb2 | nqb | Q | VSS | nfet | 0.84 | 0.15 |
+| XMpo | DOUT | QB | VDD | pfet | 1.68 | 0.15 |
+| XMno | DOUT | QB | VSS | nfet | 0.84 | 0.15 |

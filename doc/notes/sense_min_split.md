@@ -1,5 +1,20 @@
 # Smallest split read right
 
+## Status: held back from the product
+
+The amplifier and bench described here were built and measured, and then
+held back: with the drawn column extracted for this amplifier, the power
+bench at tt gave 1.136 mW (controller 0.508, core 0.628) without the
+amplifier's wire loads on the fifteen schematic columns and 1.249 mW
+(core 0.740) with them, against the specification's 1 mW; the same bench
+on the earlier amplifier, core and layout with the same controller gave
+1.020 mW (core 0.511). The product keeps the earlier amplifier, whose
+latch is now drawn mirrored (latch_offset.md), so a small split still reads
+wrong and the reads rest on a full bitline swing. The netlist and the
+column bench of this note are not in the tree; the sizes are given below.
+The self-timed read, which ends the bitline swing at sae, is where the
+power for this amplifier can come from.
+
 The column bench reads the far cell with sae at split_target, and
 `make sense-min-split JOBS=2` halves split_target six times from 100 mV at
 ss_cold, fs_cold and sf_hot, at the nominal sample on the extracted column
