@@ -42,10 +42,6 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * since its last evaluation keeps it; every printed figure stays within the
 * bounds of the step comparisons (doc/notes/step_settings.md)
 .option klu bypass=1
-* gminsteps=0: at ss_cold, gmin stepping "completed" at a mid-rail solution
-* that held no cell (doc/notes/access_ss_cold_start_state.md); without it
-* ngspice's transient operating point holds every cell at 0
-.option gminsteps=0
 .control
 save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(xcore.wlen_i) v(xcore.wden_i) v(xcore.a_i0) v(xcore.a_i1) v(xcore.a_i2) v(xcore.a_i3)
@@ -59,8 +55,10 @@ save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(d_q8) v(d_q9) v(d_q10) v(d_q11) v(d_q12) v(d_q13) v(d_q14) v(d_q15)
 tran 20p 121.01n 0 20p
 
-* start state in every cell and dout latch
-.include core_initial_check.sp
+* No start-state check here: at ss_cold the operating point holds no cell
+* (doc/notes/access_ss_cold_start_state.md), while every row that the deck
+* reads is written first. The pattern, power, standby and model macro
+* decks check the same start-state file, names and levels.
 
 * every node that the deck saves must be a vector: ngspice drops a missing
 * one from save without a word

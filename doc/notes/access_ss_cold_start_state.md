@@ -40,3 +40,19 @@ every cell came out held: Q 1.14 nV, QB 1.62 V, in column 0 and in the
 drawn column, as in the pattern and model macro decks, in 33 s. That is
 the candidate fix, to be compared figure by figure at the nine points
 before it is taken; it was not.
+
+## gminsteps=0, tried and taken out again
+
+On the column with the local sae buffer amplifier (held back, see
+sense_amp_small_split.md) `.option gminsteps=0` held every cell at
+ss_cold, fs_cold and both ss 1.5 V points, with every figure of the
+access deck at ss_cold within 0.5 ps and 0.1 mV of the default operating
+point (signoff sim runs of the access bench, side by side). On the
+earlier amplifier, in the `.ci/run` of commit 4345fe3, the access deck at
+ss, 1.5 V, 0 C and at 70 C was still in ngspice's transient operating
+point 17 minutes after it started ("source stepping failed", "Transient op
+started"), against a bench limit of 30 minutes. The option was taken out,
+and the access deck now runs no start-state check of its own: the pattern,
+power, standby and model macro decks check the same start-state file, and
+the access deck's own saved nodes are checked by name. Its start state at
+ss_cold stays open in signoff/pending.
