@@ -140,9 +140,14 @@ standby. A word never written since power-up reads as an unknown value.
 4 Timing
 ========
 
-Every figure in sections 4 to 6 comes from the sign-off run that
-`.ci/run` made in a clean clone of commit 274fed1 on 2026-12-26
-(`signoff run` on signoff/holsram16.toml), on transistors: the cells,
+The timing table below is typed out by generators/gen_timing_docs.tcl:
+its read access from the sign-off run that `.ci/run` made in a clean
+clone of commit 4345fe3 on 2026-12-26, and its setup, hold and minimum
+period from the committed model table at each corner's point, as the
+model reads them. The other figures of sections 4 to 6 come from the
+sign-off run of commit 274fed1 (`signoff run` on signoff/holsram16.toml);
+the run of 4345fe3 gave the same power (0.9686 mW), standby current
+(14.152 uA) and cell margins. All are on transistors: the cells,
 decoder, precharge and fifteen columns from their schematics with
 estimated wire loads, column 15 from its extracted layout, and the
 controller as the flow's routed netlist of kit cells from their extracted
@@ -157,7 +162,7 @@ figures: the precharge time, the development time plus clk_wl less
 clk_sae (the read window), and half the write time. The timing at each
 corner is given in the following table (ns).
 
-.. timing table: placeholder
+.. timing table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 4345fe3 on 2026-12-26
 
 .. list-table::
    :header-rows: 1
@@ -168,27 +173,27 @@ corner is given in the following table (ns).
      - Hold
      - Minimum clk period
    * - tt
-     - 3.563
-     - 0.680
-     - -0.180
-     - 1.442
+     - 3.561
+     - 0.665
+     - -0.165
+     - 1.408
    * - ss_cold
-     - 4.399
+     - 4.389
      - 1.102
      - -0.297
      - 2.162
    * - ff_hot
-     - 3.307
+     - 3.308
      - 0.469
      - -0.109
      - 1.030
    * - sf_hot
-     - 3.828
+     - 3.822
      - 0.844
      - -0.227
      - 1.604
    * - fs_cold
-     - 3.826
+     - 3.824
      - 0.703
      - -0.133
      - 1.520

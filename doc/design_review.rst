@@ -375,8 +375,10 @@ table. No limit was eased.
        model-table`. The pattern's clock into the bridge is a digital
        source, with trap integration (-35 to -37 %). Trap at 40 ps on the
        access deck missed the 10 ps reference by up to 10.7 ps and was not
-       taken. Bench limits from loaded run times; start states and saved
-       nodes checked in every whole-core deck.
+       taken. Bench limits from loaded run times; start states checked by
+       name and level in the pattern, power, standby and model macro
+       decks, saved nodes by name in every whole-core deck (the access
+       deck's start state at ss_cold stays open in signoff/pending).
      - README section 2: the wall time of `.ci/run` and the ngspice
        minutes of each bench; signoff/pending row ci_wall_time while any
        of 40 minutes on 8 cores, 100 on 2 and 240 ngspice minutes is

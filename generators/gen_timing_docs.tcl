@@ -106,8 +106,9 @@ foreach corner $corners {
             dict set at $field $figure
         }
         dict with at {
-            # the model's three windows: precharge, read window, write
-            set period [expr {max($precharge_ns, $develop_ns + $clk_wl_ns - $clk_sae_ns, $write_ns)}]
+            # the model's three windows: precharge, read window, and half
+            # the write time, since a write holds its row for two periods
+            set period [expr {max($precharge_ns, $develop_ns + $clk_wl_ns - $clk_sae_ns, $write_ns / 2)}]
         }
         set access [value read_access $name]
         lappend datasheet [list $name [format %.3f $access] [format %.3f [dict get $at setup_ns]] \

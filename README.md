@@ -50,10 +50,18 @@ E0 that starts the access).
 
 ## 2 Results
 
-The figures below come from the sign-off run that `.ci/run` made in a clean
-clone of commit 274fed1 on 2026-12-26, with an empty HOME (`signoff run -j 7`
-on both configurations; verdicts SIGNOFF PASS for holsram16 and SIGNOFF PASS
-for holsram16_column, 71 unit tests passed, and `make test` passed). Column 15 is drawn and simulated from its
+The figures below come from the sign-off run that `.ci/run` made in a
+clean clone of commit 4345fe3 on 2026-12-26, with an empty HOME (`signoff
+run -j 7`). That run ended in error on two rows: the access deck at ss,
+1.5 V, 0 and 70 C, which then ran without ngspice's gmin stepping, was
+still in its transient operating point after the bench's 30 minutes, so
+read_margin_1v5 and wordline_precharge_gap_1v5 were not measured there.
+Commit f9d87e8 gives the access deck its default operating point again
+(doc/notes/access_ss_cold_start_state.md); its figures for those two rows
+and for ss_cold come from a `signoff sim` of the access bench at ss_cold
+on f9d87e8 (all three points met; read access 4.389 ns against 4.399 ns
+in the run of 274fed1, the margins within 1 ps of it). No `.ci/run` was
+made on f9d87e8. Column 15 is drawn and simulated from its
 extraction (capacitance only) in every bench of the macro, with the other
 fifteen columns on the schematic and the wire loads taken from the drawn
 column. The cells, decoder and precharge run from their schematics, the
@@ -75,12 +83,12 @@ row with its limit, its worst figure and the corner where that occurs.
 | snm_methods_agree | at most 10 mV | 0.5 mV | ss_cold, -40 C | schematic cell |
 | hold_snm (recorded) | none | 582.07 mV | lowest of ten points | schematic cell |
 | write_margin | at least 200 mV | 382.66 mV | fs_cold, 125 C | schematic cell |
-| read_access | at most 5 ns | 4.399 ns | ss_cold | column 15 extracted |
-| bitline_split | at least 100 mV | 1586.6 mV | sf_hot | column 15 extracted |
+| read_access | at most 5 ns | 4.389 ns | ss_cold | column 15 extracted |
+| bitline_split | at least 100 mV | 1583 mV | sf_hot | column 15 extracted |
 | read_mismatch | 0 bits | 0 | ss_cold, sf_hot (30 samples each) | column 15 extracted |
-| standby_current | at most 30 uA | 14.15 uA | ff_hot | column 15 extracted |
-| power | at most 1 mW | 0.969 mW | tt | column 15 extracted |
-| model_access | at most 15 % | 2.49 % | tt | model against the macro, column 15 extracted |
+| standby_current | at most 30 uA | 14.152 uA | ff_hot | column 15 extracted |
+| power | at most 1 mW | 0.9686 mW | tt | column 15 extracted |
+| model_access | at most 15 % | 2.62 % | tt | model against the macro, column 15 extracted |
 | logic_bench | 0 checks | 0 | Icarus | controller RTL in the model |
 | reset_unknown | 0 outputs | 0 | Icarus | controller RTL and routed netlist |
 | flow_setup_slack | at least 0 ns | 0.081595 ns | slow and fast libraries, 5 % derate | routed controller |
@@ -90,12 +98,13 @@ row with its limit, its worst figure and the corner where that occurs.
 | dout_hold, access_hold, access_reads (project) | 0 bits | 0 | every corner | column 15 extracted |
 | input_capture (project) | 0 bits | 0 | every corner, inputs 50 to 200 ps after E0 | column 15 extracted |
 | input_hold (project) | at most 0.05 ns | -0.109 ns | ff_hot | controller netlist, capture deck |
-| model_read_access (project) | at most 5 ns | 4.403 ns | ss_cold | model |
+| model_read_access (project) | at most 5 ns | 4.393 ns | ss_cold | model |
 | read_margin (project) | at least 0 ns | 0.839 ns | ss_cold | column 15 extracted |
 | read_margin_1v5 (project) | at least 0 ns | 0.385 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
 | wordline_precharge_gap (project) | at least 0 ns | 0.805 ns | ss_cold | column 15 extracted |
 | wordline_precharge_gap_1v5 (project) | at least 0 ns | 0.382 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
 | wlen_after_address (project) | at least 0 ns | 0.361 ns | ff_hot | column 15 extracted |
+| latch_offset (project) | -10 to 10 mV | -4.39 mV | ff_hot (1.03 at tt, 0.88 at ss_cold) | column 15 extracted against the schematic amplifier |
 | column_reads (holsram16_column) | 0 bits | 0 | every corner | column 15 extracted, alone |
 
 The four planted faults were caught: cell_sizing_slip by read_snm,
@@ -107,15 +116,15 @@ The model bench's figures at each corner are given in the following table
 (ns and %): the model's and the transistors' access time on the same
 sequence, their difference, and the macro's setup and hold time.
 
-<!-- model table: placeholder -->
+<!-- model table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 4345fe3 on 2026-12-26 -->
 
 | corner | model | transistors | error % | setup | hold |
 |---|---|---|---|---|---|
-| tt | 3.6450 | 3.5645 | 2.487 | 0.680 | -0.180 |
-| ss_cold | 4.4030 | 4.3993 | 0.125 | 1.102 | -0.297 |
-| ff_hot | 3.3070 | 3.3084 | 0.380 | 0.469 | -0.109 |
-| sf_hot | 3.8320 | 3.8283 | 0.105 | 0.844 | -0.227 |
-| fs_cold | 3.8330 | 3.8318 | 0.545 | 0.703 | -0.133 |
+| tt | 3.6420 | 3.5622 | 2.620 | 0.665 | -0.165 |
+| ss_cold | 4.3930 | 4.3925 | 0.099 | 1.102 | -0.297 |
+| ff_hot | 3.3070 | 3.3088 | 0.371 | 0.469 | -0.109 |
+| sf_hot | 3.8240 | 3.8238 | 0.129 | 0.844 | -0.227 |
+| fs_cold | 3.8300 | 3.8286 | 0.674 | 0.703 | -0.133 |
 
 <!-- end of model table -->
 
