@@ -107,11 +107,6 @@ row with its limit, its worst figure and the corner where that occurs.
 | latch_offset (project) | -10 to 10 mV | -4.39 mV | ff_hot (1.03 at tt, 0.88 at ss_cold) | column 15 extracted against the schematic amplifier |
 | column_reads (holsram16_column) | 0 bits | 0 | every corner | column 15 extracted, alone |
 
-The four planted faults were caught: cell_sizing_slip by read_snm,
-controller_sae_early (sae launched at E0) by logic_bench, sense_slip (the
-sense amplifier's output inverter at L = 1.5 um) by model_read_access, and
-layout_bitlines_crossed by LVS of the drawn column.
-
 The model bench's figures at each corner are given in the following table
 (ns and %): the model's and the transistors' access time on the same
 sequence, their difference, and the macro's setup and hold time.
@@ -128,45 +123,50 @@ sequence, their difference, and the macro's setup and hold time.
 
 <!-- end of model table -->
 
+The five planted faults were caught in the same run: cell_sizing_slip by
+read_snm, controller_sae_early (sae launched at E0) by logic_bench,
+sense_slip (the sense amplifier's output inverter at L = 1.5 um) by
+model_read_access, latch_asymmetric (the latch drawn side by side again,
+-34.1 mV at tt in a `signoff sim` of its patched copy) by latch_offset,
+and layout_bitlines_crossed by LVS of the drawn column.
+
 The ngspice time of each bench in the same sign-off run, with seven runs
-side by side on eight cores (and three block decks at a time inside the
-model bench), is given in the following table, as benches/bench_times.tcl
-printed it at the end of `make test` (the flow and logic benches give their
-own wall time).
+side by side on eight cores, is given in the following table, as
+benches/bench_times.tcl printed it at the end of `make test` (the flow and
+logic benches give their own wall time). The two access runs at ss, 1.5 V
+left no record, since they were stopped at the bench's limit.
 
 | bench | runs | sessions | minutes in all |
 |---|---|---|---|
-| model | 5 | 65 | 118.9 |
-| pattern | 9 | 9 | 115.9 |
-| access | 9 | 9 | 73.3 |
-| column | 95 | 95 | 54.4 |
-| snm | 310 | 620 | 13.6 |
-| power | 1 | 1 | 4.7 |
-| standby | 1 | 1 | 2.7 |
+| pattern | 9 | 9 | 101.5 |
+| column | 95 | 95 | 83.3 |
+| model | 5 | 29 | 75.7 |
+| access | 9 | 7 | 75.0 |
+| snm | 310 | 620 | 16.3 |
+| power | 1 | 1 | 6.1 |
+| standby | 1 | 1 | 3.6 |
 | flow | 1 | 1 | 1.9 |
-| logic | 1 | 1 | 0.0 |
+| latch_offset | 5 | 5 | 1.1 |
 | write | 10 | 10 | 0.1 |
-| total | | | 385.4 |
+| logic | 1 | 1 | 0.0 |
+| total | | | 364.8 |
 
-The whole CI run took 56 minutes of wall time on this machine (eight cores
-of an AMD EPYC at 2.45 GHz, 24 GiB), over the 40 minutes that the project
-allows itself: 46.3 minutes of sign-off rows, 6.9 minutes of planted faults
-(the sense-amplifier fault reruns the model bench at ss_cold) and the
-builds and unit tests. Its decks changed in two ways in 274fed1, each
-compared figure by figure in doc/notes/step_settings.md and
-doc/notes/nodeset_start_state.md: the whole-core decks start from a
-conductance on each cell in place of 544 nodesets, which cut the start of
-a run (set-up, operating point and first 100 ps) from 150 to 300 s to 11
-to 61 s (259 s for the access deck at fs_cold), and every transient deck
-runs with ngspice's device bypass. On this machine the access deck at tt took 526 s against 1014 s
-before these changes, the power deck 263 s against 743 s and the standby
-deck 167 s against 370 s with bypass alone (each beside three to seven
-other runs). The CI of 7a6ed8c took 55 minutes on another machine; it was
-not run on this one. A second `.ci/run`, on a clean clone of d75135e
-(documentation only after 274fed1), passed with every row's figure the
-same, in 61 minutes (50.2 of sign-off rows, 8.4 of planted faults, 421.0
-minutes of ngspice time): the wall time on this machine varies by about
-ten per cent from run to run. The CI time is not yet within its limit.
+That `.ci/run` took 83 minutes of wall time on this machine (eight cores
+of an AMD EPYC at 2.45 GHz, 24 GiB), of which the two stuck access runs
+held about 30 minutes at the end of the sign-off rows, and `make test`
+exited 2 on those two rows. It is no measure of the CI time of
+f9d87e8, which was not run in full. The model bench now runs its block
+decks at the corner's own grid point where it sits on one (-63 % of its
+ngspice time at ss_cold, alone), and the pattern deck takes its clock
+into the bridge as a digital source with trap integration (-35 to -37 %,
+three runs side by side); doc/notes/step_settings.md holds each
+comparison figure by figure. With seven runs side by side those cuts
+showed as less (model 75.7 against 118.9 minutes, pattern 101.5 against
+115.9), and the column bench's 95 runs took 83.3 minutes against 54.4 in
+the run of 274fed1. No run was made on two cores. Trap at 40 ps on the
+access deck missed its 10 ps reference by up to 10.7 ps at tt and was not
+taken. The CI time is not yet within its limit (signoff/pending,
+ci_wall_time).
 
 ## 3 Blocks
 
