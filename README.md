@@ -151,7 +151,7 @@ left no record, since they were stopped at the bench's limit.
 | logic | 1 | 1 | 0.0 |
 | total | | | 364.8 |
 
-That `.ci/run` took 83 minutes of wall time on this machine (eight cores
+That CI run took 83 minutes of wall time on this machine (eight cores
 of an AMD EPYC at 2.45 GHz, 24 GiB), of which the two stuck access runs
 held about 30 minutes at the end of the sign-off rows, and `make test`
 exited 2 on those two rows. It is no measure of the CI time of
