@@ -9,7 +9,9 @@
 # run, drawing crowbar current. A conductance of 1 mS from each cell's Q and
 # each dout latch's Q to ground holds that node low for the operating point
 # and ramps to nothing over the first 20 ps of the transient, so that every
-# cell and every dout starts at 0 at every corner. The cell's 0.42 um
+# cell and every dout starts at 0. The access deck's operating point at
+# ss_cold is the exception: gmin stepping ends mid-rail there
+# (doc/notes/access_ss_cold_start_state.md). The cell's 0.42 um
 # pull-up gives at most about 0.15 mA against it, so the node stays below
 # 0.15 V and the state is the only one.
 #
@@ -23,8 +25,8 @@
 # A conductance on a misspelled node makes a new node of its own, which
 # ngspice accepts without a word, and the cell then starts unheld. So the
 # start state also saves Q and QB of every cell and dout latch, and
-# core_initial_check.sp, included in each deck's .control after its
-# transient, counts those found at 0 at the first time point (Q below a
+# core_initial_check.sp, included after the transient in the .control of
+# the pattern, power, standby and model macro decks, counts those found at 0 at the first time point (Q below a
 # tenth of QB): an unheld cell sits between its states or at 1, and a
 # missing QB is no vector at all. Anything short of the full count ends the
 # run with an error (doc/notes/start_state_check.md).
