@@ -66,3 +66,10 @@ syntax error" and "incomplete or empty netlist", exit 1. With one node a
 line it only warns (kit notes), which the deck's own check then catches.
 The names in the check are written beside the nodesets and must be kept
 equal to them; core_initial.sp and its check come from one list.
+
+The access deck no longer includes the check: its operating point at
+ss_cold holds no cell, and the option that fixed that (gminsteps=0) left
+its 1.5 V points in ngspice's transient operating point past the bench's
+limit (access_ss_cold_start_state.md). It still checks its saved nodes
+by name, and its start-state file is the one that the other four decks
+check.
