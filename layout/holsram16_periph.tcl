@@ -232,35 +232,36 @@ proc holsram16_writedrv {width x_bl x_blb} {
 
 # ----------------------------------------------------------------------------
 # sense amplifier: BL and BLB enter at the top edge
-# From the top: isolation, latch PMOS, latch NMOS, tail, then the logic in
+# From the top: the local sae buffer (one band of five gate columns, PMOS
+# under NMOS), isolation, latch PMOS, latch NMOS, tail, then the logic in
 # two bands of gate columns (a PMOS and an NMOS in each, their gates joined
 # in local interconnect between the rows). Every gate contact is in local
 # interconnect only, so that metal1 drains pass beside it.
 # The latch pairs and the tail are mirrored about the centre line, each
-# pair about its shared source strip, between dummies (PMOS tied to VDD,
-# NMOS to VSS).
-# The VDD rails (y 6.55, 20.55) and the VSS rails (y 0.6, 11.9) are
-# joined by the column's power straps.
+# pair between dummies (PMOS tied to VDD, NMOS to VSS), so that SA and SAB
+# see the same neighbours; FIRE comes down from the buffer on both sides.
+# The VDD rails (y 6.55, 22.71, 28.25) and the VSS rails (y 0.6, 11.9,
+# 36.54) are joined by the column's power straps.
 proc holsram16_senseamp {width x_bl x_blb} {
     set state [periphery_begin holsram16_senseamp]
     set middle [expr {($x_bl + $x_blb) / 2.0}]
-    set top 23.0
+    set top 37.14
 
     # rails, wells
-    foreach {kind y} {psd 0.6 nsd 6.55 psd 11.9 nsd 20.55} {
+    foreach {kind y} {psd 0.6 nsd 6.55 psd 11.9 nsd 22.71 nsd 28.25 psd 36.54} {
         periphery_rail $kind $width $y
     }
     periphery_paint nwell 0 3.3 $width 9.0
-    periphery_paint nwell 0 18.3 $width [expr {$top - 0.3}]
+    periphery_paint nwell 0 20.46 $width 32.68
 
     # -- output band: NAND2 latch and output inverter --
     # column, NMOS, PMOS, PMOS width, NMOS and PMOS strip nets left to right
     set band {
         -2 output_n     output_p     1.68 {DOUT VSS}  {DOUT VDD}
-        -1 latch_qb_n1  latch_qb_p1  0.42 {QB nqb}    {QB VDD}
-         0 latch_qb_n2  latch_qb_p2  0.42 {nqb VSS}   {VDD QB}
-         1 latch_q_n2   latch_q_p2   0.42 {VSS nq}    {Q VDD}
-         2 latch_q_n1   latch_q_p1   0.42 {nq Q}      {VDD Q}
+        -1 latch_qb_n1  latch_qb_p1  0.84 {QB nqb}    {QB VDD}
+         0 latch_qb_n2  latch_qb_p2  0.84 {nqb VSS}   {VDD QB}
+         1 latch_q_n2   latch_q_p2   0.84 {VSS nq}    {Q VDD}
+         2 latch_q_n1   latch_q_p1   0.84 {nq Q}      {VDD Q}
     }
     foreach {column n p p_width n_nets p_nets} $band {
         set x [expr {$middle + $column}]
@@ -369,11 +370,11 @@ proc holsram16_senseamp {width x_bl x_blb} {
             [expr {$middle + $landing}] 6.55 0.1
         periphery_along metal2 [expr {$middle + $landing}] 6.55 2.6 0.1
         # SA, SAB from the latch
-        periphery_along metal2 [expr {$middle + $side * 0.79}] 9.3 21.35 0.1
-        periphery_across metal2 [expr {$middle + $side * 0.79}] \
+        periphery_along metal2 [expr {$middle + $side * 0.87}] 9.3 23.7 0.1
+        periphery_across metal2 [expr {$middle + $side * 0.87}] \
             [expr {$middle + $side * 2.2}] 9.3 0.13
     }
-    # SAE to the set and reset gates
+    # FIRE to the set and reset gates
     periphery_across metal2 [expr {$middle - 1.2}] [expr {$middle + 1.2}] 8.8 0.13
     periphery_along metal2 $middle 8.8 12.475 0.1
 
@@ -388,70 +389,138 @@ proc holsram16_senseamp {width x_bl x_blb} {
     periphery_centred $middle 12.475 {polycont 0.085 0.085 locali 0.165 0.085}
     periphery_contact $middle 12.475
     periphery_stack $middle 12.475
-    periphery_paint metal3 0 12.31 $width 12.64
-    # sources down to VSS, TAIL up to the latch
+    # FIRE on metal3 between the two lines from the buffer
+    periphery_paint metal3 [expr {$middle - 2.55}] 12.31 [expr {$middle + 2.55}] 12.64
+    # sources down to VSS, TAIL up to the latch sources
     foreach side {-1 1} {
         periphery_along metal1 [expr {$middle + $side * 0.44}] 11.9 13.8 0.115
+        periphery_along metal1 [expr {$middle + $side * 0.28}] 15.12 17.08 0.115
     }
-    periphery_along metal1 $middle 13.8 16.4 0.115
+    periphery_along metal1 $middle 13.8 15.12 0.115
+    periphery_across metal1 [expr {$middle - 0.28}] [expr {$middle + 0.28}] 15.12 0.115
 
-    # -- latch: NMOS pair 2.0/0.5, PMOS pair 1.0/0.5, dummies outside --
-    # Each pair is mirrored about its shared source strip (TAIL, VDD), so
-    # that SA and SAB see the same neighbours; the dummies keep the same
-    # poly pitch outside.
+    # -- latch: NMOS pair 3.36/0.3, PMOS pair 1.0/0.15, dummies outside --
+    # Sources inside, drains outside, each device the mirror image of its
+    # partner; the dummies keep the gate pitch on the outer side.
     foreach name {dummy_n_left latch_na latch_nb dummy_n_right} \
             pname {dummy_p_left latch_pa latch_pb dummy_p_right} \
-            column {-1.745 -0.395 0.395 1.745} {
+            column {-1.725 -0.575 0.575 1.725} {
         set x [expr {$middle + $column}]
-        periphery_device n $name 2.0 0.5 $x 16.4 botc 0 viagate 0
-        periphery_device p $pname 1.0 0.5 $x 19.55 topc 0 viagate 0
+        periphery_device n $name 3.36 0.3 $x 17.08 botc 0 viagate 0
+        periphery_device p $pname 1.0 0.15 $x 21.71 topc 0 viagate 0
     }
-    foreach column {-1.745 1.745} outer {-0.395 0.395} {
-        set x [expr {$middle + $column}]
-        # dummies: gate tied to both strips in local interconnect
-        periphery_paint locali [expr {$x - 0.48}] 17.2 [expr {$x + 0.48}] 17.76
-        periphery_paint locali [expr {$x - 0.48}] 18.645 [expr {$x + 0.48}] 19.25
-        periphery_along metal1 [expr {$x + $outer}] 11.9 16.4 0.115
-        periphery_along metal1 [expr {$x + $outer}] 19.55 20.55 0.115
-    }
-    foreach column {-0.395 0.395} {
-        # gates joined between the rows
-        periphery_along locali [expr {$middle + $column}] 17.675 18.73 0.25
-    }
-    periphery_along metal1 $middle 19.55 20.55 0.115
     foreach side {-1 1} {
-        periphery_via1 [expr {$middle + $side * 0.79}] 16.4
-        periphery_via1 [expr {$middle + $side * 0.79}] 19.55
+        set x [expr {$middle + $side * 1.725}]
+        # dummies: gate tied to both strips in local interconnect
+        periphery_paint locali [expr {$x - 0.38}] 18.56 [expr {$x + 0.38}] 19.12
+        periphery_paint locali [expr {$x - 0.305}] 20.805 [expr {$x + 0.305}] 21.41
+        periphery_along metal1 [expr {$x + $side * 0.295}] 11.9 17.08 0.115
+        periphery_along metal1 [expr {$x + $side * 0.22}] 21.71 22.71 0.115
+        # gates joined between the rows, sources up to VDD
+        set x [expr {$middle + $side * 0.575}]
+        periphery_along locali $x 19.035 20.89 0.165
+        periphery_along metal1 [expr {$middle + $side * 0.355}] 21.71 22.71 0.115
+        # drains onto SA and SAB
+        periphery_via1 [expr {$middle + $side * 0.87}] 17.08
+        periphery_via1 [expr {$middle + $side * 0.795}] 21.71
     }
-    # cross-coupling, both on metal1 and 1.185 um long: SAB onto the A
-    # gates, SA onto the B gates, each 0.435 um from its row's strips
-    foreach gate {-0.395 0.395} drain {0.79 -0.79} y {18.5 17.95} {
+    # cross-coupling, both on metal1 and 1.445 um long, each 0.95 um from
+    # its row, which keeps TAIL off the lower one: SA onto the B gates, SAB
+    # onto the A gates
+    foreach gate {0.575 -0.575} drain {-0.87 0.87} y {19.71 20.26} {
         periphery_contact [expr {$middle + $gate}] $y
         periphery_across metal1 [expr {$middle + $gate}] [expr {$middle + $drain}] $y 0.115
         periphery_via1 [expr {$middle + $drain}] $y
     }
 
-    # -- isolation: BL to SA, BLB to SAB, SAE on the upper contacts --
-    periphery_device p isolation_a 1.0 0.15 [expr {$middle - 1.01}] 21.6 botc 0 \
+    # -- isolation: BL to SA, BLB to SAB, ISO on the upper contacts --
+    periphery_device p isolation_a 4.0 0.15 [expr {$middle - 1.09}] 25.26 botc 0 \
         viagate 0
-    periphery_device p isolation_b 1.0 0.15 [expr {$middle + 1.01}] 21.6 botc 0 \
+    periphery_device p isolation_b 4.0 0.15 [expr {$middle + 1.09}] 25.26 botc 0 \
         viagate 0
     foreach side {-1 1} line [list $x_bl $x_blb] name {BL BLB} {
-        periphery_via1 [expr {$middle + $side * 0.79}] 21.35
-        set landing [expr {$middle + $side * 1.23}]
-        periphery_via1 $landing 21.85
-        periphery_along metal2 $line 21.85 $top 0.13
-        periphery_across metal2 [expr {$line + $side * 0.13}] $landing 21.85 0.13
+        periphery_via1 [expr {$middle + $side * 0.87}] 23.7
+        set landing [expr {$middle + $side * 1.31}]
+        periphery_via1 $landing 26.8
+        periphery_along metal2 $line 26.8 $top 0.13
+        periphery_across metal2 [expr {$line + $side * 0.13}] $landing 26.8 0.13
         periphery_pin $name metal2 [expr {$line - 0.13}] [expr {$top - 0.3}] \
             [expr {$line + 0.13}] $top
     }
-    periphery_across locali [expr {$middle - 1.01}] [expr {$middle + 1.01}] 22.42 \
+    periphery_across locali [expr {$middle - 1.09}] [expr {$middle + 1.09}] 27.58 \
         0.085
-    periphery_contact $middle 22.42
-    periphery_control SAE $middle 22.42 $width
-    # both SAE lines joined at each side, so that SA and SAB see the same
-    periphery_along metal3 [expr {$middle - 2.4}] 12.31 22.585 0.15
-    periphery_along metal3 [expr {$middle + 2.4}] 12.31 22.585 0.15
+    periphery_contact $middle 27.58
+    periphery_via1 $middle 27.58
+    # ISO up to the buffer in metal2
+    periphery_along metal2 $middle 27.58 33.48 0.1
+
+    # -- sae buffer: SAEN = not SAE, ISO = not SAEN, FIREB = NAND (SAE,
+    # ISO), FIRE = not FIREB --
+    # column x, NMOS and PMOS names, widths, NMOS length, strip nets left
+    # to right; PMOS tops at y 32.07, NMOS bottoms at y 34.77
+    set band {
+        1.05 buffer_n  buffer_p  0.84 0.42 0.15 {SAEN VSS}    {SAEN VDD}
+        2.15 iso_n     iso_p     0.42 2.52 0.3  {VSS ISO}     {VDD ISO}
+        3.25 fire_a_n  fire_b_p  1.26 0.84 0.15 {FIREB nfire} {FIREB VDD}
+        4.25 fire_b_n  fire_a_p  1.26 0.84 0.15 {nfire VSS}   {fireb VDD}
+        5.25 fire_n    fire_p    0.84 3.36 0.15 {VSS FIRE}    {VDD FIRE}
+    }
+    foreach {x n p n_width p_width n_length n_nets p_nets} $band {
+        set n_strip [expr {$n_length / 2.0 + 0.145}]
+        periphery_device n $n $n_width $n_length $x [expr {34.77 + $n_width / 2.0}] \
+            topc 0 viagate 0
+        periphery_device p $p $p_width 0.15 $x [expr {32.07 - $p_width / 2.0}] \
+            botc 0 viagate 0
+        periphery_along locali $x 32.39 34.495 0.165
+        foreach side {-1 1} net $n_nets {
+            set strip [expr {$x + $side * $n_strip}]
+            if {$net eq "VSS"} {
+                periphery_along metal1 $strip [expr {34.77 + $n_width / 2.0}] 36.54 0.115
+            } elseif {$net in {SAEN ISO FIREB FIRE}} {
+                periphery_along metal1 $strip 31.98 34.98 0.115
+            }
+        }
+        foreach side {-1 1} net $p_nets {
+            set strip [expr {$x + $side * 0.22}]
+            if {$net eq "VDD"} {
+                periphery_along metal1 $strip 28.25 [expr {32.07 - $p_width / 2.0}] 0.115
+            } elseif {$net in {SAEN ISO FIREB FIRE}} {
+                periphery_along metal1 $strip 31.98 34.98 0.115
+            }
+        }
+    }
+    # series node of the NAND
+    periphery_across metal1 3.47 4.03 [expr {34.77 + 0.63}] 0.3
+    # FIREB: the second PMOS drain (fireb above), then onto the FIRE
+    # inverter's gate
+    periphery_along metal1 4.03 31.98 33.08 0.115
+    periphery_across metal1 3.03 4.03 32.68 0.115
+    periphery_across metal1 4.03 4.85 33.08 0.115
+    periphery_across locali 5.25 4.85 33.08 0.085
+    periphery_contact 4.85 33.08
+    # SAEN onto the ISO inverter's gate
+    periphery_across metal1 0.83 1.75 33.08 0.115
+    periphery_across locali 2.15 1.75 33.08 0.085
+    periphery_contact 1.75 33.08
+    # ISO onto the NAND's second gate, in metal2 over FIREB
+    periphery_across locali 3.25 3.6 33.48 0.085
+    periphery_contact 3.6 33.48
+    periphery_via1 2.45 33.48
+    periphery_via1 3.6 33.48
+    periphery_across metal2 2.45 3.6 33.48 0.13
+    # FIRE to metal3, down both sides to the tail and the set and reset gates
+    periphery_across metal1 4.6 5.47 32.68 0.115
+    periphery_stack 4.6 32.68
+    periphery_across metal3 [expr {$middle - 2.55}] [expr {$middle + 2.55}] 32.68 0.165
+    foreach side {-1 1} {
+        periphery_along metal3 [expr {$middle + $side * 2.4}] 12.31 32.845 0.15
+    }
+    # SAE on the first inverter's gate and the NAND's first gate
+    periphery_across locali 1.05 1.59 33.88 0.085
+    periphery_contact 1.59 33.88
+    periphery_contact 4.25 33.88
+    periphery_stack 4.25 33.88
+    periphery_control SAE 1.59 33.88 $width
 
     periphery_end $state $width $top
     return [lindex [info level 0] 0]

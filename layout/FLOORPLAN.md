@@ -48,3 +48,39 @@ Contract between the array (layout/holsram16_column.tcl) and the periphery
   VSS): the array wraps that proc to record each rail and places the strap
   via1 at its y. Each control pin carries one label (findlabel finds it);
   the array copies every control label up to the top cell.
+
+## Sense amplifier (holsram16_senseamp)
+Height 37.14, the tallest block. Bands, bottom to top, with their rails:
+
+| y | band |
+|---|---|
+| 0.6 | VSS rail |
+| 1.5 to 4.8 | output band: NAND2 dout latch and output inverter |
+| 6.55 | VDD rail |
+| 7.0 to 11.4 | sensing band: node inverters RA and RB, set and reset gated by FIRE |
+| 11.9 | VSS rail |
+| 12.8 to 14.8 | tail, two 2.0/0.15 halves on one shared TAIL strip at x = W / 2 |
+| 15.4 to 18.76 | latch NMOS, 3.36/0.3 |
+| 21.21 to 22.21 | latch PMOS, 1.0/0.15 |
+| 22.71 | VDD rail |
+| 23.26 to 27.26 | isolation, 4.0/0.15, gates on ISO |
+| 28.25 | VDD rail |
+| 28.71 to 36.03 | local sae buffer: SAEN, ISO, FIREB = NAND (SAE, ISO), FIRE |
+| 36.54 | VSS rail |
+
+- Latch: each row holds dummy, A, B, dummy at x = W / 2 - 1.725, - 0.575,
+  + 0.575, + 1.725. A and B are mirror images, sources inside (TAIL strips
+  at W / 2 -+ 0.28, VDD strips at -+ 0.355), drains outside. SA and SAB
+  are metal2 lines at W / 2 -+ 0.87 from the sensing band (y 9.3) to the
+  isolation (y 23.7), so that they see the same neighbours all the way.
+- Cross-coupling on metal1 only, both 1.445 long: SA onto the B gates at
+  y 19.71, SAB onto the A gates at y 20.26, each 0.95 from its row.
+- BL and BLB: metal2 at their x centres from the top edge down to y 26.8,
+  then across to the isolation's outer strips.
+- Pins: SAE metal3 across the full width at y 33.88 (it drives the buffer
+  only); DOUT metal1 at x W / 2 - 2.22, y 2.9 to 3.3.
+- Metal3: SAE at y 33.88; FIRE across at y 32.68 and y 12.475 (x 0.6 to
+  5.7, inside the block) and down both sides at x W / 2 -+ 2.4; none
+  elsewhere.
+- ISO: metal2 at x = W / 2 from the isolation gates (y 27.58) up into the
+  buffer.
