@@ -40,20 +40,23 @@ Xdut   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 Xsch   VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +      VDD VSS VSS VSS SAE douts bls blbs VDD VSS holsram16_colsch
 
-* bitline wire of a schematic column, as in the core
-Cbls   bls     VSS  8.7f
-Cblbs  blbs    VSS  8.7f
+* bitline wire of a schematic column, as extracted from the drawn one
+* (node capacitance of BL and BLB)
+Cbls   bls     VSS  11.3f
+Cblbs  blbs    VSS  11.5f
 
 * ---------------------------------------------------------------- other columns
-* SAE pins of the other 14 amplifiers (isolation pair, tail, and the set
-* and reset gating of holsram16_senseamp) as fingers with their drains and
-* sources on the rails, and SAE wire of 15 columns at 7.4 fF each, as in
-* the core (the drawn column brings its own).
-XMsiso VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=28.0  L=0.15 nf=28 ad=8.12   as=8.12   pd=72.24 ps=72.24
-XMstl  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=56.0  L=0.15 nf=14 ad=16.24  as=16.24  pd=120.1 ps=120.1
-XMsgp  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=11.76 L=0.15 nf=28 ad=3.4104 as=3.4104 pd=39.76 ps=39.76
-XMsgn  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=23.52 L=0.15 nf=28 ad=6.8208 as=6.8208 pd=63.28 ps=63.28
-Csae   SAE     VSS  111f
+* SAE pins of the other 14 amplifiers: SAE drives only the local sae
+* buffer of each (SAEN inverter 0.42 and 0.84, NAND 0.84 and 1.26 in
+* holsram16_senseamp), here as fingers with their drains and sources on
+* the rails, and SAE wire of 15 columns at 2.69 fF each, the node
+* capacitance of SAE extracted from the drawn column (which brings its
+* own).
+XMsp1  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=5.88  L=0.15 nf=14 ad=1.7052 as=1.7052 pd=12.34 ps=12.34
+XMsp2  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=11.76 L=0.15 nf=14 ad=3.4104 as=3.4104 pd=24.1  ps=24.1
+XMsn1  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=11.76 L=0.15 nf=14 ad=3.4104 as=3.4104 pd=24.1  ps=24.1
+XMsn2  VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=17.64 L=0.15 nf=14 ad=5.1156 as=5.1156 pd=35.86 ps=35.86
+Csae   SAE     VSS  40.4f
 
 * ---------------------------------------------------------------- dout loads
 * kit flip-flop D pin and wire, as in the macro benches
