@@ -1,11 +1,9 @@
 # Sense amplifier latch: built-in offset of the drawn layout
 
-The product carries the mirrored layout of the 2.0/0.5 latch (the row
-"mirrored, latch 2.0/0.5" below; in the sign-off configuration's latch
-offset bench of this tree, offset_mv 1.03 mV at tt, 0.88 mV at ss_cold
-and -4.39 mV at ff_hot). The layout for the local sae buffer amplifier
-was drawn and measured as well, and held back with that amplifier
-(sense_amp_small_split.md).
+The product carries the mirrored layout of the local sae buffer amplifier
+(latch 3.36/0.3, holsram16_senseamp): offset_mv 3.52 mV at tt, 2.64 at
+ss_cold, 0.88 at ff_hot, 2.78 at sf_hot and 2.93 at fs_cold (Figures
+below). The rows on the 2.0/0.5 latch are those of the earlier amplifier.
 
 With BL and BLB held apart by DC sources, the schematic amplifier flips at
 0 mV and the drawn one only when BL sits 28 to 35 mV under BLB. The two
@@ -39,20 +37,29 @@ tests/faults/latch_asymmetric.patch draws the pairs side by side again.
 
 ## Figures
 
-`signoff sim signoff/holsram16.toml latch_offset --corner C`, offset_mv,
-with the bench as committed (the other columns' SAE pins those of the
-local sae buffer, also for the two runs on the 2.0/0.5 latch). The
-schematic's flip point is within 0.07 mV of 0 in every run.
+`signoff sim signoff/holsram16.toml latch_offset --corner C`, offset_mv.
+The rows on the 2.0/0.5 latch were run on the earlier amplifier's tree,
+with the other columns' SAE pins those of the local sae buffer and the
+schematic twin's bitlines at 11.3 fF each; their schematic flip point was
+within 0.07 mV of 0.
 
-| layout | schematic | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| pairs side by side | latch 2.0/0.5 | -35.4 | -27.8 | -28.1 |
-| mirrored | latch 2.0/0.5 | 1.17 | 0.88 | -1.76 |
-| mirrored | local sae buffer, latch 3.36/0.3 | 3.22 | 2.64 | 1.32 |
-| pairs side by side (planted fault) | local sae buffer, latch 3.36/0.3 | -21.5 | -15.7 | -36.8 |
+| layout | schematic | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| pairs side by side | latch 2.0/0.5 | -35.4 | -27.8 | -28.1 | | |
+| mirrored | latch 2.0/0.5 | 1.17 | 0.88 | -1.76 | | |
+| mirrored | local sae buffer, latch 3.36/0.3 | 3.52 | 2.64 | 0.88 | 2.78 | 2.93 |
+| pairs side by side (planted fault) | local sae buffer, latch 3.36/0.3 | -21.2 | -15.7 | -36.3 | -22.4 | -15.8 |
 
-On the final layout sf_hot gives 2.78 mV and fs_cold 2.93 mV. The
-planted fault passes DRC and LVS.
+The two rows of the local sae buffer amplifier: commit 23b1aad, run as
+`signoff sim -j 1 --out DIR signoff/holsram16.toml latch_offset --corner C`
+(-j 2 at tt), the fault row on a copy of that tree with
+tests/faults/latch_asymmetric.patch applied and `make layout` run. The
+bench there holds the schematic twin's BL at 11.3 fF and BLB at 11.5 fF,
+the node capacitance of each in the drawn column, so the schematic flips
+at -0.22 mV (tt, ff_hot) or -0.07 mV (ss_cold, sf_hot, fs_cold); the
+drawn column flips at +0.66 to +3.30 mV. The planted fault passes DRC and
+LVS (`signoff run signoff/holsram16_column.toml --only drc,lvs` on the
+patched copy).
 
 Extracted coupling of the latch nodes to TAIL (fF):
 
@@ -61,6 +68,10 @@ Extracted coupling of the latch nodes to TAIL (fF):
 | pairs side by side, latch 2.0/0.5 | 0.360 | 0.727 |
 | mirrored, latch 2.0/0.5 | 0.312 | 0.295 |
 | mirrored, latch 3.36/0.3 | 0.595 | 0.571 |
+| pairs side by side (planted fault), latch 3.36/0.3 | 0.598 | 0.868 |
+
+The two rows of the 3.36/0.3 latch are from the extractions of the runs
+above (commit 23b1aad and its patched copy).
 
 ## Decision time, step and cost
 
@@ -80,7 +91,7 @@ extracted figure carries about 1.5 mV of numerical spread there (a change
 of the schematic twin's bitline load alone moved it from 0.15 to
 1.32 mV).
 
-Each corner runs 13 transients of 2.5 ns: 3445 time points, 8 to 14 s of
-ngspice time and 277 MB. The first version, with the other 14 amplifiers
-in full as the SAE load, took 61 s at tt for flip points within 0.15 mV
-of the present ones.
+Each corner runs 13 transients of 2.5 ns: 3445 time points, 10.2 to
+12.2 s of ngspice time (`rusage all`) and 276 MB, in the runs of commit
+23b1aad and its patched copy above. An earlier version, with the other 14
+amplifiers in full as the SAE load, took 61 s at tt.
