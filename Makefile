@@ -122,6 +122,16 @@ build/crossings/%.log:
 	signoff sim $(CONFIG) $(word 2,$(subst ., ,$*)) $(crossing_$(word 1,$(subst ., ,$*))) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1 || true
 
+# ---------------------------------------------------------------- sense amplifier
+# Sense amplifier alone on a 30 fF bitline pair: 100 mV splits from a
+# cell, both data, ten mismatch samples at each mismatch corner, outside
+# CI. The bench is not in the sign-off configuration, so a copy gets it.
+senseamp:
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "senseamp"\ndeck = "benches/senseamp.sp"\nminutes = 5\n'; } > build/senseamp.toml
+	signoff sim -j $(JOBS) build/senseamp.toml senseamp --corner ss_cold,fs_cold,sf_hot --samples 10 \
+	  --out build/senseamp > build/senseamp.log 2>&1; status=$$?; cat build/senseamp.log; exit $$status
+
 # ---------------------------------------------------------------- plots
 # PNGs of the datasheet: the drawn column from its GDS, and the read
 # butterfly and read waveform from a finished sign-off run (PLOT_RUN).

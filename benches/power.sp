@@ -15,19 +15,17 @@ Vddc  vddc VSS {vdd}
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock, 400 MHz, through the source's own impedance
-Vclk   clk_s VSS PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
-Rclk   clk_s clk 100
+* bench clock: 100 MHz, in the stimulus
 Vrst   rst_s VSS PWL(0 0 8.75n 0 8.85n {vdd})
 Rrst   rst_s rst_n 100
 
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
++ act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + ready vddc VSS holsram16_ctrl_gates
 
-Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
+Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vddm VSS holsram16_core

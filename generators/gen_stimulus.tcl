@@ -3,8 +3,10 @@
 # ============================================================================
 # Usage: tclsh generators/gen_stimulus.tcl   (writes benches/*_stimulus.sp)
 #
-# Each access starts at an E0 edge, 10 ns apart from the first one at
-# first_ns. The power and standby benches change the inputs of access k
+# Each access starts at a rising edge E0 of the 100 MHz clock, 10 ns apart
+# from the first one at first_ns; the clock is high for the first half of
+# each cycle, or for the access's own high phase where the sequence gives
+# one. The power and standby benches change the inputs of access k
 # at E0 + 5 ns of the access before it. The access bench changes them as
 # a source flip-flop on the same clock edge would, just after that E0:
 # address and we 50 ps after the clock's 50 % crossing, data bits from
@@ -24,11 +26,15 @@ set p  $pattern_p
 set np [inverse $pattern_p]
 
 # Consecutive and opposite rows, reads alternating in data, then a write of
-# the complement after a read, which must leave dout alone
+# the complement after a read, which must leave dout alone. Access 11 is a
+# read with a 1.5 ns high phase, shorter than the wordline's delay at
+# ss_cold, so its replica has not tripped by the falling edge: it must
+# leave no row open into access 12 (its own dout is not checked).
+set short_high_ns 1.5
 set sequences(access) [list \
     [list W  4 $p]  [list W 12 $np] [list W  0 $np] [list W 15 $np] [list W  0 $p] \
     [list R  4 0]   [list R 12 0]   [list R  0 0]   [list R 15 0] \
-    [list W 15 $p]  [list R 15 0]]
+    [list W 15 $p]  [list R 15 0]   [list R  0 0 $short_high_ns] [list R 15 0]]
 
 # Alternating read and write, every bit moving, for the power bench
 set sequences(power) [list \
@@ -74,17 +80,20 @@ foreach name [lsort [array names sequences]] {
         incr k
     }
     puts $file ""
-    puts $file "* expected word of each read, -1 for a write"
+    puts $file "* expected word of each read, -1 for a write, -2 for a read not checked"
     puts $file [format ".csparam accesses = %d" [llength $accesses]]
     puts $file [format ".csparam first_e0 = %gn" $first_ns]
     puts $file [format ".csparam period = %gn" $access_ns]
     array unset memory
     set k 0
     foreach access $accesses {
-        lassign $access op row data
+        lassign $access op row data high
         if {$op eq "W"} {
             set memory($row) $data
             set expected -1
+        } elseif {$high ne ""} {
+            # a read with a short high phase: not checked
+            set expected -2
         } else {
             set expected $memory($row)
         }
@@ -106,6 +115,25 @@ foreach name [lsort [array names sequences]] {
         puts $file [format ".csparam data%d = %d" $k $last]
         incr k
     }
+    puts $file ""
+
+    # clock: rising at 0 and every 10 ns, high for half the period or for
+    # the access's own high phase; 50 ps edges
+    set points [list 0 0]
+    set cycles [expr {int($first_ns / $access_ns) + [llength $accesses] + 1}]
+    for {set n 0} {$n < $cycles} {incr n} {
+        set high [expr {$access_ns / 2.0}]
+        set k [expr {$n - int($first_ns / $access_ns)}]
+        if {$k >= 0 && $k < [llength $accesses] && [llength [lindex $accesses $k]] > 3} {
+            set high [lindex $accesses $k 3]
+        }
+        set rise [expr {$n * $access_ns}]
+        lappend points [format %.3fn $rise] 0 [format %.3fn [expr {$rise + 0.05}]] "{vdd}"
+        lappend points [format %.3fn [expr {$rise + $high}]] "{vdd}" [format %.3fn [expr {$rise + $high + 0.05}]] 0
+    }
+    puts $file "* clock, 100 MHz, first rise at 0"
+    puts $file "Vclk    clk_s    VSS PWL([join [lrange $points 2 end] { }])"
+    puts $file "Rclk    clk_s    clk    $source_ohm"
     puts $file ""
 
     # ce high from the first access to the last; we and data per access
