@@ -9,9 +9,9 @@ holsram16 cosim smoke: pattern driver with d_q looped back to dout
 .option klu
 .param vdd = 1.8
 
-* clock 400 MHz and reset
-Vclk   clk   0 PULSE(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
-Vrst   rst_n 0 PWL(0 0 5n 0 5.05n {vdd})
+* clock 100 MHz, high phase first, and reset released after a falling edge
+Vclk   clk   0 PULSE(0 {vdd} 10n 50p 50p 4.95n 10n)
+Vrst   rst_n 0 PWL(0 0 16n 0 16.05n {vdd})
 
 * analog to logic
 Ain [clk rst_n] [logic_clk logic_rst_n] to_logic
@@ -23,8 +23,7 @@ Ain [clk rst_n] [logic_clk logic_rst_n] to_logic
 Adriver [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13
 + logic_dout12 logic_dout11 logic_dout10 logic_dout9 logic_dout8 logic_dout7
 + logic_dout6 logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1
-+ logic_dout0] [logic_pre_b logic_wlen logic_sae logic_wden logic_a_q3
-+ logic_a_q2 logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13
++ logic_dout0] [logic_act logic_wr logic_a_q3 logic_a_q2 logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13
 + logic_d_q12 logic_d_q11 logic_d_q10 logic_d_q9 logic_d_q8 logic_d_q7
 + logic_d_q6 logic_d_q5 logic_d_q4 logic_d_q3 logic_d_q2 logic_d_q1 logic_d_q0
 + logic_bits_ok9 logic_bits_ok8 logic_bits_ok7 logic_bits_ok6 logic_bits_ok5
@@ -34,22 +33,22 @@ Adriver [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13
 + sim_args = ["$ROOT/build/cosim/holsram16_pattern.vvp"])
 
 * logic to analog, 50 ps edges
-Aout [logic_pre_b logic_wlen logic_sae logic_wden logic_a_q3 logic_a_q2
-+ logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13 logic_d_q12
+Aout [logic_act logic_wr logic_a_q3 logic_a_q2 logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13 logic_d_q12
 + logic_d_q11 logic_d_q10 logic_d_q9 logic_d_q8 logic_d_q7 logic_d_q6
 + logic_d_q5 logic_d_q4 logic_d_q3 logic_d_q2 logic_d_q1 logic_d_q0
 + logic_bits_ok9 logic_bits_ok8 logic_bits_ok7 logic_bits_ok6 logic_bits_ok5
 + logic_bits_ok4 logic_bits_ok3 logic_bits_ok2 logic_bits_ok1 logic_bits_ok0]
-+ [pre_b wlen sae wden a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10
++ [act wr a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10
 + d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 bits_ok9 bits_ok8 bits_ok7
 + bits_ok6 bits_ok5 bits_ok4 bits_ok3 bits_ok2 bits_ok1 bits_ok0] to_analog
 .model to_analog dac_bridge (out_low = 0 out_high = {vdd} out_undef = {vdd/2}
 + t_rise = 50p t_fall = 50p)
 
 * stand-in memory: data in straight back to data out
-* It returns the data word that the controller captures at each access.
-* On a read the driver presents the inverse of the checkerboard, which only
-* the last 16 reads expect: 256 bits of 512.
+* It returns the data word that the controller captures at each access,
+* still there at the next rising edge, where the driver checks a read. On a
+* read the driver presents the inverse of the checkerboard, which only the
+* last 16 reads expect: 256 bits of 512.
 Aloop [d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
 + d_q2 d_q1 d_q0] [logic_dout15 logic_dout14 logic_dout13 logic_dout12
 + logic_dout11 logic_dout10 logic_dout9 logic_dout8 logic_dout7 logic_dout6

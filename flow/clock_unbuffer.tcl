@@ -1,11 +1,11 @@
 # ============================================================================
 # clock_unbuffer.tcl: takes the clock tree's buffers back out
 # ============================================================================
-# Sourced by post_cts.tcl before timing repair. clk has nine sinks (two
-# clock gates and seven registers), which the bench clock drives straight.
-# The tree of three clkbuf_2 and a dummy load drew 0.06 mW of the 1 mW
-# power budget at 400 MHz and delayed every register, so it is removed and
-# its sinks reconnected to the net that fed it, leaves first.
+# Sourced by post_cts.tcl before timing repair. clk has 24 sinks, the
+# controller's flip-flops, which the bench clock drives straight, as it
+# drives the core's CLK. A tree delays every register against the core's
+# CLK and draws power every cycle, so it is removed and its sinks
+# reconnected to the net that fed it, leaves first.
 
 proc clock_buffer {inst} {
     return [string match sky130_fd_sc_hd__clkbuf_* [[$inst getMaster] getName]]

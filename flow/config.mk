@@ -25,16 +25,13 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HOLSRAM16_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HOLSRAM16_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# hold repair against the clock gate's lag, with margin
+# hold repair with margin
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
-# clock tree on clk alone
-# The clock gates drive their registers straight, as the RTL sizes them,
-# and no delay buffers balance the registers on clk against those behind
-# the gates. With the stock tree each gate's net got two more clkbuf_16
-# and the registers on clk three delay buffers: 1.3 ns of insertion at ss
-# to every register, where the core's read path budgets 0.2 ns.
+# clock tree on clk, built small and then taken out (post_cts.tcl)
+# The stock tree put 1.3 ns of insertion at ss before every register, where
+# the core's read path budgets 0.2 ns.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets clk \
     -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2
 
@@ -42,16 +39,19 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(HOLSRAM16_FLOW)/post_cts.tcl
 
+# address and act_rise flip-flops kept from resizing (dont_touch.tcl)
+export PRE_FLOORPLAN_TCL = $(HOLSRAM16_FLOW)/dont_touch.tcl
+
 # tie cells padded before every legalisation (tie_padding.tcl)
 export PRE_DETAIL_PLACE_TCL             = $(HOLSRAM16_FLOW)/tie_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(HOLSRAM16_FLOW)/tie_padding.tcl
-export PRE_CTS_TCL                      = $(HOLSRAM16_FLOW)/tie_padding.tcl
+export PRE_CTS_TCL                      = $(HOLSRAM16_FLOW)/pre_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL             = $(HOLSRAM16_FLOW)/tie_padding.tcl
 
 # port buffers on the inputs only
 # Each output goes straight to one of the core's kit buffers, sized for
-# its line (spice/holsram16_core.sp), so a port buffer would add a stage
-# to the sae path. Left to itself, buffer_ports picked the delay cell
+# its line, and a port buffer on a_q or act would add a stage to the
+# wordline path. Left to itself, buffer_ports picked the delay cell
 # clkdlybuf4s25_1 for every port.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 

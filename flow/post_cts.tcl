@@ -6,11 +6,13 @@
 # propagated before setup and hold are repaired.
 
 source $::env(HOLSRAM16_FLOW)/clock_unbuffer.tcl
+set ::holsram16_keep 1
+source $::env(HOLSRAM16_FLOW)/dont_touch.tcl
 set ::clock_tree_built 1
 source $::env(HOLSRAM16_SDC)
 estimate_parasitics -placement
-# The hold buffers on 22 inputs outnumber the default cap of 20 % of the
-# instances.
+# Hold buffers on every input would outnumber the default cap of 20 % of
+# the instances.
 repair_timing_helper -max_buffer_percent 100
 source $::env(HOLSRAM16_FLOW)/tie_padding.tcl
 detailed_placement

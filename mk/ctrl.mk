@@ -14,7 +14,7 @@ CTRL_GATES       := build/spice/holsram16_ctrl_gates.sp
 CTRL_COSIM       := build/cosim/holsram16_pattern.vvp
 
 # subcircuit pins in the RTL's port order, as the benches instantiate it
-CTRL_PORTS       := clk rst_n ce we addr din pre_b wlen sae wden a_q d_q ready
+CTRL_PORTS       := clk rst_n ce we addr din act wr a_q d_q ready
 
 .PHONY: ctrl-flow ctrl-spice ctrl-cosim ctrl-smoke
 
@@ -41,7 +41,8 @@ $(CTRL_GATES): $(CTRL_NETLIST) generators/gates_to_spice.tcl
 	    $@ holsram16_ctrl_gates "$(CTRL_PORTS)"
 
 # Icarus image for d_cosim
-# The kit's functional models supply the clock gate; its flip-flops are not used.
+# The kit's functional models supply the address and act_rise flip-flops,
+# which the RTL places as kit cells.
 $(CTRL_COSIM): rtl/holsram16_pattern_driver.sv rtl/holsram16_ctrl.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s holsram16_pattern_driver -o $@ \

@@ -1,5 +1,5 @@
 // ============================================================================
-// holsram16_ctrl.sv: access controller, four clock phases per access
+// holsram16_ctrl.sv: access controller, one rising edge per access
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -10,84 +10,73 @@ module holsram16_ctrl (
     input  logic        we,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
-    output logic        pre_b,
-    output logic        wlen,
-    output logic        sae,
-    output logic        wden,
+    output logic        act,
+    output logic        wr,
     output logic [3:0]  a_q,
     output logic [15:0] d_q,
     output logic        ready
 );
 
-  logic [1:0] phase;
-  logic       we_q;
-  logic       start;
-  logic       capture_clk;
-  logic       enable_clk;
-  logic [1:0] phase_next;
+  logic       take;
+  logic       act_p;
+  logic       act_n;
+  logic       act_p_next;
+  logic [3:0] a_next;
 
-  assign start      = ready & ce;
-  assign phase_next = (phase == 2'd0) ? {1'b0, start} : phase + 2'd1;
+  // ready rises on the first rising edge after reset, and the enable takes
+  // ce only from then on, so an edge that comes just after the release
+  // (inside the flip-flops' recovery time) starts nothing.
+  assign take = ce & ready;
 
-  // capture clock gate
-  // The latch inside holds ready & ce while clk is low, so the gated clock
-  // pulses only on the edge that starts an access. The 4x cell drives the
-  // 21 capture flip-flops.
-  sky130_fd_sc_hd__dlclkp_4 capture_gate (
-      .CLK  (clk),
-      .GATE (start),
-      .GCLK (capture_clk)
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ready <= 1'b0;
+    else ready <= 1'b1;
+
+  // address and the dummy path's rising flip-flop
+  // act_p is the same kit flip-flop as each address bit, with the same
+  // enable multiplexer in front of it, so that ACT leaves the controller no
+  // earlier than the slowest address bit at every corner; the core's dummy
+  // decode path times the wordline from it. Both are placed as kit cells
+  // here and kept from resizing by the flow (flow/dont_touch.tcl).
+  assign a_next     = take ? addr : a_q;
+  assign act_p_next = take ? ~act_p : act_p;
+
+  for (genvar index = 0; index < 4; index++) begin : address
+    sky130_fd_sc_hd__dfrtp_1 flop (
+        .CLK     (clk),
+        .D       (a_next[index]),
+        .RESET_B (rst_n),
+        .Q       (a_q[index])
+    );
+  end
+
+  sky130_fd_sc_hd__dfrtp_1 act_rise (
+      .CLK     (clk),
+      .D       (act_p_next),
+      .RESET_B (rst_n),
+      .Q       (act_p)
   );
 
-  // enable clock, never gated
-  // wlen and wden are launched through a clock gate too, so that they leave
-  // behind address and data at every corner rather than 0.6 ns ahead of
-  // them at ss, 1.62 V, -40 C.
-  sky130_fd_sc_hd__dlclkp_1 enable_gate (
-      .CLK  (clk),
-      .GATE (1'b1),
-      .GCLK (enable_clk)
-  );
-
-  // address, data and direction
-  always_ff @(posedge capture_clk or negedge rst_n) begin
+  // data and direction
+  // wr is 0 in a cycle without an access, so the core never sees a write
+  // direction left over from the last access.
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      a_q  <= 4'd0;
-      d_q  <= 16'd0;
-      we_q <= 1'b0;
+      d_q <= 16'd0;
+      wr  <= 1'b0;
     end else begin
-      a_q  <= addr;
-      d_q  <= din;
-      we_q <= we;
+      if (take) d_q <= din;
+      wr <= take & we;
     end
-  end
 
-  // phase counter and controls
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase <= 2'd0;
-      ready <= 1'b1;
-      pre_b <= 1'b0;
-      sae   <= 1'b0;
-    end else begin
-      phase <= phase_next;
-      ready <= (phase_next == 2'd0);
-      pre_b <= (phase_next != 2'd0);
-      // read only: E1 to E3, falling with pre_b
-      sae   <= ((phase == 2'd1) & ~we_q) | ((phase == 2'd2) & sae);
-    end
-  end
+  // dummy path's falling flip-flop
+  // act_n follows act_p half a cycle later, so ACT is high from the rising
+  // edge's clock-to-output to the falling edge's, in an access cycle only.
+  // One input of the XOR moves at a time, so ACT has no glitch.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) act_n <= 1'b0;
+    else act_n <= act_p;
 
-  // wordline and write enables
-  always_ff @(posedge enable_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wlen <= 1'b0;
-      wden <= 1'b0;
-    end else begin
-      // read: E0 to E1; write: E0 to E2
-      wlen <= start | ((phase == 2'd1) & we_q);
-      wden <= (start & we) | ((phase == 2'd1) & we_q);
-    end
-  end
+  assign act = act_p ^ act_n;
 
 endmodule

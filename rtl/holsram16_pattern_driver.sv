@@ -7,10 +7,8 @@ module holsram16_pattern_driver (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] dout,
-    output logic        pre_b,
-    output logic        wlen,
-    output logic        sae,
-    output logic        wden,
+    output logic        act,
+    output logic        wr,
     output logic [3:0]  a_q,
     output logic [15:0] d_q,
     output logic [9:0]  bits_ok
@@ -25,8 +23,9 @@ module holsram16_pattern_driver (
   logic        ready;
 
   logic [6:0]  index;
-  logic        checking;
   logic [15:0] expected;
+  logic        checking;
+  logic [15:0] checked;
   logic [9:0]  correct;
 
   holsram16_ctrl controller (
@@ -36,10 +35,8 @@ module holsram16_pattern_driver (
       .we    (we),
       .addr  (addr),
       .din   (din),
-      .pre_b (pre_b),
-      .wlen  (wlen),
-      .sae   (sae),
-      .wden  (wden),
+      .act   (act),
+      .wr    (wr),
       .a_q   (a_q),
       .d_q   (d_q),
       .ready (ready)
@@ -79,9 +76,8 @@ module holsram16_pattern_driver (
     data_of = (step < 7'd16) ? checkerboard(address_of(step)) : ~checkerboard(address_of(step));
   endfunction
 
-  // Stimulus and checks move on the falling clock edge of phase 0, half a
-  // cycle before the edge that starts the next access. The read data of the
-  // previous access is held by the dout latches until then.
+  // Stimulus moves on the falling clock edge, half a cycle before the
+  // rising edge that takes it: one access a cycle.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       index    <= '0;
@@ -89,25 +85,34 @@ module holsram16_pattern_driver (
       we       <= 1'b0;
       addr     <= '0;
       din      <= '0;
-      checking <= 1'b0;
       expected <= '0;
-      correct  <= '0;
     end else if (ready) begin
-      if (checking) correct <= correct + 10'(matching(dout, expected));
-
       if (index < ACCESSES) begin
         ce       <= 1'b1;
         we       <= writes(index);
         addr     <= address_of(index);
         din      <= data_of(index);
-        checking <= ~writes(index);
         expected <= (index < 7'd48) ? checkerboard(address_of(index)) : ~checkerboard(address_of(index));
         index    <= index + 7'd1;
       end else begin
-        ce       <= 1'b0;
-        we       <= 1'b0;
-        checking <= 1'b0;
+        ce <= 1'b0;
+        we <= 1'b0;
       end
+    end
+  end
+
+  // A read is checked at the next rising edge, a whole cycle after the one
+  // that started it. The dout latches hold its word until the next read's
+  // sense enable, which comes well after that edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      checking <= 1'b0;
+      checked  <= '0;
+      correct  <= '0;
+    end else begin
+      if (checking) correct <= correct + 10'(matching(dout, checked));
+      checking <= ready & ce & ~we;
+      checked  <= expected;
     end
   end
 

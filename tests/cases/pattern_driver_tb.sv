@@ -10,14 +10,14 @@ module pattern_driver_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [15:0] dout;
-  logic        pre_b, wlen, sae, wden;
+  logic        act, wr;
   logic [3:0]  a_q;
   logic [15:0] d_q;
   logic [9:0]  bits_ok;
   logic [15:0] memory [16];
   string       kind;
 
-  always #1.25 clk = ~clk;
+  always #5 clk = ~clk;
 
   holsram16_pattern_driver dut (.*);
 
@@ -30,14 +30,14 @@ module pattern_driver_tb;
     if (kind == "stuck" && row == 4'd9) stored[5] = 1'b1;
   endfunction
 
-  // write at the end of wden, read at sae
-  always @(negedge wden) memory[row_of(a_q)] = d_q;
-  always @(posedge sae) #1 dout = stored(row_of(a_q));
+  // write as the row closes, read 3 ns into the access
+  always @(negedge act) if (wr) memory[row_of(a_q)] = d_q;
+  always @(posedge act) if (!wr) #3 dout = stored(row_of(a_q));
 
   initial begin
     if (!$value$plusargs("memory=%s", kind)) kind = "good";
     dout = 16'hxxxx;
-    #5.6 rst_n = 1'b1;
+    #12 rst_n = 1'b1;
     #700;
     $display("memory = %s bits_ok = %0d", kind, bits_ok);
     $finish;
