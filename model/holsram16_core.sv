@@ -7,21 +7,14 @@ module holsram16_core #(
     parameter PROCESS = "tt",
     parameter TABLE   = "model/holsram16_timing.tab"
 ) (
-    input  logic        clk,
-    input  logic        ce,
-    input  logic        we,
-    input  logic [3:0]  addr,
-    input  logic [15:0] din,
-    input  logic        ready,
-    input  logic        pre_b,
-    input  logic        wlen,
-    input  logic        sae,
-    input  logic        wden,
-    input  logic [3:0]  a_q,
-    input  logic [15:0] d_q,
+    input  logic        CLK,
+    input  logic        ACT,
+    input  logic        WR,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] DOUT,
     input  real         vdd,
-    input  real         temp,
-    output logic [15:0] dout
+    input  real         temp
 );
 
   // ==========================================================================
@@ -29,15 +22,14 @@ module holsram16_core #(
   // ==========================================================================
 
   // fields after process, vdd and temp
-  localparam int CLK_WL    = 0;
-  localparam int CLK_SAE   = 1;
-  localparam int SAE_DOUT  = 2;
-  localparam int DEVELOP   = 3;
-  localparam int WRITE     = 4;
-  localparam int PRECHARGE = 5;
-  localparam int SETUP     = 6;
-  localparam int HOLD      = 7;
-  localparam int FIELDS    = 8;
+  localparam int CLK_WL   = 0;
+  localparam int WL_SAE   = 1;
+  localparam int SAE_DOUT = 2;
+  localparam int HIGH_MIN = 3;
+  localparam int LOW_MIN  = 4;
+  localparam int SETUP    = 5;
+  localparam int HOLD     = 6;
+  localparam int FIELDS   = 7;
 
   real grid_vdd[$];
   real grid_temp[$];
@@ -99,11 +91,11 @@ module holsram16_core #(
     while ($fgets(line, stream) != 0) begin
       number++;
       if ($sscanf(line, "%s", first) < 1 || first[0] == "#") continue;
-      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %s", process, row_vdd, row_temp,
+      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %s", process, row_vdd, row_temp,
                       value[0], value[1], value[2], value[3], value[4], value[5], value[6],
-                      value[7], extra);
-      if (count != 11)
-        $fatal(1, "holsram16: %s line %0d: %0d fields read where 11 are needed", path, number,
+                      extra);
+      if (count != 10)
+        $fatal(1, "holsram16: %s line %0d: %0d fields read where 10 are needed", path, number,
                count);
       if (!known_process(process))
         $fatal(1, "holsram16: %s line %0d: unknown process '%s'", path, number, process);
@@ -111,7 +103,7 @@ module holsram16_core #(
         if (value[field] != value[field])
           $fatal(1, "holsram16: %s line %0d: field %0d is not a number", path, number, field + 4);
         if (field < SETUP && value[field] <= 0.0)
-          $fatal(1, "holsram16: %s line %0d: delay field %0d is not positive", path, number,
+          $fatal(1, "holsram16: %s line %0d: time field %0d is not positive", path, number,
                  field + 4);
       end
       if (process != PROCESS) continue;
@@ -179,59 +171,10 @@ module holsram16_core #(
     return lookup(field, vdd, temp);
   endfunction
 
-  // ==========================================================================
-  // Input setup and hold at the capturing edge E0
-  // ==========================================================================
-
-  realtime captured      = -1.0e9;
-  realtime addr_changed  = -1.0e9;
-  realtime din_changed   = -1.0e9;
-  realtime we_changed    = -1.0e9;
-  realtime ce_changed    = -1.0e9;
-  logic    addr_late     = 1'b0;
-  logic    din_late      = 1'b0;
-  logic    we_late       = 1'b0;
-  logic    ce_late       = 1'b0;
-  logic    write_access  = 1'b0;
-
-  // a change inside (E0 - setup, E0 + max(hold, 0)] of the last capture
-  // A negative hold still ends the window at E0: the flip-flops have taken
-  // the old value, which a later change must not replace.
-  function automatic bit late(input realtime changed);
-    return changed > captured - delay(SETUP) && changed <= captured + max_hold();
+  // clk to dout of a read
+  function automatic real access_time();
+    return delay(CLK_WL) + delay(WL_SAE) + delay(SAE_DOUT);
   endfunction
-
-  function automatic real max_hold();
-    return delay(HOLD) > 0.0 ? delay(HOLD) : 0.0;
-  endfunction
-
-  always @(posedge clk)
-    if (ready === 1'b1 && ce === 1'b1) begin
-      captured     = $realtime;
-      write_access = we;
-      addr_late    = late(addr_changed);
-      din_late     = late(din_changed);
-      we_late      = late(we_changed);
-      ce_late      = late(ce_changed);
-    end
-
-  always @(addr) begin addr_changed = $realtime; if (late(addr_changed)) addr_late = 1'b1; end
-  always @(din)  begin din_changed  = $realtime; if (late(din_changed))  din_late  = 1'b1; end
-  always @(we)   begin we_changed   = $realtime; if (late(we_changed))   we_late   = 1'b1; end
-  always @(ce)   begin ce_changed   = $realtime; if (late(ce_changed))   ce_late   = 1'b1; end
-
-  // what a late input feeds, until the next capture
-  // A late we may turn a read into a write and back, a late ce may start
-  // the access or not: either way the data of the access is unknown.
-  logic [3:0]  address;
-  logic [15:0] data;
-  logic        write_enable;
-  logic        sense_enable;
-
-  assign address      = addr_late ? 4'bxxxx : a_q;
-  assign data         = (din_late | we_late | ce_late) ? 16'hxxxx : d_q;
-  assign write_enable = we_late ? 1'bx : wden;
-  assign sense_enable = (we_late | (ce_late & ~write_access)) ? 1'bx : sae;
 
   // ==========================================================================
   // Storage
@@ -252,141 +195,87 @@ module holsram16_core #(
   endfunction
 
   // ==========================================================================
-  // Precharge
+  // Clock phases
   // ==========================================================================
 
-  realtime precharge_on  = 0.0;
-  realtime precharge_off = 0.0;
+  realtime rose = -1.0e9;
+  realtime fell = -1.0e9;
+  realtime low  = 1.0e9;
 
-  always @(pre_b)
-    if (pre_b === 1'b0) precharge_on = $realtime;
-    else precharge_off = $realtime;
-
-  // Precharge ends when pre_b rises, so the time counted is the time that
-  // pre_b was low, not the time from its fall to the next wordline.
-  function automatic bit precharged();
-    return ((pre_b === 1'b0) ? $realtime : precharge_off) - precharge_on >= delay(PRECHARGE);
-  endfunction
+  always @(posedge CLK) begin
+    rose = $realtime;
+    low  = rose - fell;
+  end
 
   // ==========================================================================
-  // Wordline: clk_wl after wlen, both edges
+  // Access: ACT high from the rising edge to the falling one
   // ==========================================================================
+  // A read's dout follows the rising edge by clk_wl + wl_sae + sae_dout.
+  // The word is lost, and a read gives X, when the low phase before the
+  // edge was under low_min (the row opens on bitlines not yet precharged,
+  // or meets the last access's row), when the high phase is under high_min
+  // (the row closes before a read's sae or a write's flip), or when ACT
+  // falls with CLK still high (a reset inside the access).
 
-  logic        wordline;
-  logic        row_open   = 1'b0;
-  logic        row_bad    = 1'b0;
-  logic        developing = 1'b0;
+  logic        active  = 1'b0;
+  logic        writing = 1'b0;
+  logic        bad     = 1'b0;
   logic [3:0]  row;
-  realtime     opened     = 0.0;
-  realtime     closed     = 0.0;
+  logic [15:0] word;
+  realtime     started;
+  int          reads   = 0;
+  int          spoiled = 0;
 
-  always @(wlen) wordline <= #(delay(CLK_WL)) wlen;
-
-  // A row opened on bitlines that are not fully precharged may flip, so its
-  // word is lost, whether the access reads or writes.
-  always @(wordline) begin
-    if (wordline !== 1'b0 && !row_open) begin
-      row_open   = 1'b1;
-      developing = 1'b1;
-      opened     = $realtime;
-      row        = address;
-      row_bad    = !precharged() || !in_grid(vdd, temp);
-      if (!precharged()) store(row, 16'hxxxx);
-    end
-    if (wordline === 1'bx) row_bad = 1'b1;
-    if (wordline === 1'b0 && row_open) begin
-      row_open = 1'b0;
-      closed   = $realtime;
-    end
-    track_write();
-  end
-
-  // The row is the address as the wordline rises: the predecoders take
-  // wlen after the address, and a_q moves only with wlen or at reset, when
-  // wlen falls. A late address turns X after that only if hold_ns passes
-  // clk_wl, and then the row is unknown.
-  always @(address)
-    if (row_open && $isunknown(address)) begin
-      row     = address;
-      row_bad = 1'b1;
-    end
-
-  always @(pre_b) if (pre_b !== 1'b1) developing = 1'b0;
-
-  // ==========================================================================
-  // Write: the open row and wden together for write_ns
-  // ==========================================================================
-
-  logic        writing     = 1'b0;
-  logic        write_bad   = 1'b0;
-  logic [15:0] write_word;
-  realtime     write_start = 0.0;
-
-  // Precharge that comes on while the write driver holds a bitline low
-  // fights it. A precharge that starts as the write ends (reset) does not.
-  task automatic track_write();
-    if (row_open && write_enable !== 1'b0 && !writing) begin
-      writing     = 1'b1;
-      write_start = $realtime;
-      write_word  = data;
-      write_bad   = pre_b !== 1'b1;
-    end
-    if (writing && write_enable === 1'bx) write_bad = 1'b1;
-    if (writing && (!row_open || write_enable === 1'b0)) begin
-      writing = 1'b0;
-      if (precharge_on > write_start && precharge_on < $realtime) write_bad = 1'b1;
-      if (write_bad || row_bad || !in_grid(vdd, temp) || $realtime - write_start < delay(WRITE))
-        store(row, 16'hxxxx);
-      else store(row, write_word);
-    end
-  endtask
-
-  // As with the row, d_q moves only at a capture or at reset; a late input
-  // that turns it X during the write spoils the write.
-  always @(write_enable) track_write();
-  always @(data) if (writing && $isunknown(data)) write_bad = 1'b1;
-
-  // ==========================================================================
-  // Read: sae reaches the amplifiers clk_sae after it rises, dout follows
-  // sae_dout later, so the access is period + clk_sae + sae_dout
-  // ==========================================================================
-
-  logic    sense   = 1'b0;
-  logic    sensing = 1'b0;
-  realtime sensed  = 0.0;
-  int      reads   = 0;
-  int      cut     = 0;
-
-  always @(sense_enable) sense <= #(delay(CLK_SAE)) sense_enable;
-
-  // The split develops while the row is open and the precharge off; the
-  // amplifiers must stay enabled for sae_dout to reach dout.
-  always @(sense) begin
-    if (sense !== 1'b0 && !sensing) begin
-      sensing = 1'b1;
-      sensed  = $realtime;
-      reads++;
-      fork
-        drive_dout(read_word(), reads, delay(SAE_DOUT));
-      join_none
-    end
-    if (sense === 1'b0 && sensing) begin
-      sensing = 1'b0;
-      if ($realtime - sensed < delay(SAE_DOUT)) cut = reads;
+  always @(ACT) begin
+    if (ACT !== 1'b0 && !active) begin
+      active  = 1'b1;
+      started = rose;
+      row     = A;
+      word    = D;
+      writing = WR;
+      bad     = ACT === 1'bx || low < delay(LOW_MIN) || !in_grid(vdd, temp);
+      if (low < delay(LOW_MIN)) store(row, 16'hxxxx);
+      if (writing !== 1'b1) begin
+        reads++;
+        fork
+          drive_dout(reads, started + access_time() - $realtime);
+        join_none
+      end
+    end else if (ACT === 1'bx && active) begin
+      bad = 1'b1;
+    end else if (ACT === 1'b0 && active) begin
+      active = 1'b0;
+      // A reset closes the row before the falling edge. A write loses its
+      // word; a read whose sae has fired goes on to dout, one cut before
+      // it gives X.
+      if (CLK !== 1'b0) begin
+        if (writing !== 1'b0) bad = 1'b1;
+        else if ($realtime < started + delay(CLK_WL) + delay(WL_SAE)) spoiled = reads;
+      end
+      if (writing !== 1'b0) store(row, (bad || writing === 1'bx) ? 16'hxxxx : word);
     end
   end
 
-  function automatic logic [15:0] read_word();
-    realtime window = (row_open ? $realtime : closed) - opened;
-    if (sense !== 1'b1 || !developing || pre_b !== 1'b1 || row_bad || !in_grid(vdd, temp)
-        || window < delay(DEVELOP))
-      return 16'hxxxx;
-    return fetch(row);
-  endfunction
+  // inputs that turn unknown while the access runs
+  always @(A) if (active && $isunknown(A)) begin row = A; bad = 1'b1; end
+  always @(D) if (active && $isunknown(D)) word = D;
+  always @(WR) if (active && WR !== writing) writing = 1'bx;
 
-  task automatic drive_dout(input logic [15:0] word, input int read, input real wait_ns);
-    #(wait_ns);
-    dout = (read == cut) ? 16'hxxxx : word;
+  always @(negedge CLK) begin
+    fell = $realtime;
+    if (active && fell - started < delay(HIGH_MIN)) begin
+      bad = 1'b1;
+      spoiled = reads;
+      if (writing === 1'b0) DOUT = 16'hxxxx;
+    end
+  end
+
+  // dout of one read, unless a later event spoils it
+  task automatic drive_dout(input int read, input real wait_ns);
+    if (wait_ns > 0.0) #(wait_ns);
+    if (read != reads) return;
+    if (spoiled == read || bad || writing !== 1'b0) DOUT = 16'hxxxx;
+    else DOUT = fetch(row);
   endtask
 
 endmodule

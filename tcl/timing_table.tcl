@@ -7,8 +7,8 @@ package provide timing_table 1.0
 
 namespace eval timing_table {
     variable processes {tt ss ff sf fs}
-    variable fields {clk_wl_ns clk_sae_ns sae_dout_ns develop_ns write_ns
-        precharge_ns setup_ns hold_ns}
+    variable fields {clk_wl_ns wl_sae_ns sae_dout_ns high_min_ns low_min_ns
+        setup_ns hold_ns}
 }
 
 # ----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ proc timing_table::figures {text names what} {
 # Rows
 # ----------------------------------------------------------------------------
 
-# One line of the table: process, supply, temperature and the eight times.
+# One line of the table: process, supply, temperature and the seven times.
 proc timing_table::line {process vdd temp figures} {
     variable fields
     set values [lmap name $fields {format %.4f [dict get $figures $name]}]
@@ -50,7 +50,7 @@ proc timing_table::line {process vdd temp figures} {
 }
 
 # Rows of a table file as a list of {process vdd temp figures}. Comment
-# lines start with '#'; every other line holds 11 fields.
+# lines start with '#'; every other line holds 10 fields.
 proc timing_table::read {path} {
     variable processes
     variable fields
@@ -69,8 +69,8 @@ proc timing_table::read {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 11} {
-            error "timing_table: $path line $number: [llength $words] fields, 11 needed"
+        if {[llength $words] != 10} {
+            error "timing_table: $path line $number: [llength $words] fields, 10 needed"
         }
         set process [lindex $words 0]
         if {$process ni $processes} {
@@ -83,6 +83,10 @@ proc timing_table::read {path} {
         }
         set figures [dict create]
         foreach name $fields value [lrange $words 3 end] {
+            # every time but setup and hold is a delay or a phase
+            if {$name ni {setup_ns hold_ns} && $value <= 0} {
+                error "timing_table: $path line $number: $name = $value is not positive"
+            }
             dict set figures $name [expr {double($value)}]
         }
         lappend rows [list $process [expr {double([lindex $words 1])}] \

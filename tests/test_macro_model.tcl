@@ -2,10 +2,8 @@
 # test_macro_model.tcl: known answers, X cases and bad tables of the model
 # ============================================================================
 # Cases run on tests/cases/macro_model_known.tab. At tt 1.62 V -40 C a read
-# needs a period of 0.50 ns to sense before precharge and a write 0.75 ns
-# to hold the row open for write_ns with wden. At 1.98 V -40 C the row
-# develops for the period less 0.30 ns, against 0.20 ns; at 1.62 V 125 C
-# precharge needs 1.00 ns, the time from E3 to E4.
+# needs a high phase of 2.50 ns and a low phase before it of 1.50 ns, and a
+# write the same high phase.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -29,10 +27,10 @@ foreach process {tt ss} {
 # name, image, plusargs, expected: a word and an access time, a word, or a
 # stop with an error
 set cases {
-    access_grid        tt {}                                  {3c5a 4.000}
-    access_centre      tt {+vdd=1.80 +temp=42.5}              {3c5a 3.900}
-    access_off_centre  tt {+vdd=1.71 +temp=83.75 +period=3.0} {3c5a 4.650}
-    access_process     ss {}                                  {3c5a 4.500}
+    access_grid        tt {}                                  {3c5a 2.200}
+    access_centre      tt {+vdd=1.80 +temp=42.5}              {3c5a 2.113}
+    access_off_centre  tt {+vdd=1.71 +temp=83.75}             {3c5a 2.416}
+    access_process     ss {}                                  {3c5a 3.000}
     supply_low         tt {+vdd=1.61}                         xxxx
     supply_high        tt {+vdd=1.99}                         xxxx
     supply_low_write   tt {+write_vdd=1.61}                   xxxx
@@ -42,24 +40,30 @@ set cases {
     setup_addr_outside tt {+change=addr +on=read +at=-0.15}   3c5a
     setup_we_inside    tt {+change=we +on=write +at=-0.05}    xxxx
     setup_we_outside   tt {+change=we +on=write +at=-0.15}    3c5a
+    setup_ce_inside    tt {+change=ce +on=read +at=-0.05}     xxxx
+    setup_ce_outside   tt {+change=ce +on=read +at=-0.15}     3c5a
     hold_din_inside    tt {+change=din +on=write +at=0.03}    xxxx
     hold_din_outside   tt {+change=din +on=write +at=0.08}    3c5a
     hold_ce_inside     tt {+change=ce +on=read +at=0.03}      xxxx
     hold_ce_outside    tt {+change=ce +on=read +at=0.08}      3c5a
     hold_negative_edge tt {+holsram16_table=tests/cases/macro_model_negative_hold.tab +change=din +on=write +at=-0.05} xxxx
     hold_negative_late tt {+holsram16_table=tests/cases/macro_model_negative_hold.tab +change=din +on=write +at=0.03}  3c5a
-    period_read_short  tt {+period=0.45}                      xxxx
-    period_read_long   tt {+period=0.8}                       {3c5a 2.300}
-    period_write_short tt {+write_period=0.7}                 xxxx
-    period_write_long  tt {+write_period=0.8}                 3c5a
-    develop_short      tt {+vdd=1.98 +period=0.45}            xxxx
-    develop_long       tt {+vdd=1.98 +period=0.55}            3c5a
-    precharge_short    tt {+temp=125 +period=0.9}             xxxx
-    precharge_long     tt {+temp=125 +period=1.1}             3c5a
+    high_read_short    tt {+high=2.45}                        xxxx
+    high_read_long     tt {+high=2.55}                        {3c5a 2.200}
+    high_write_short   tt {+write_high=2.45}                  xxxx
+    high_write_long    tt {+write_high=2.55}                  3c5a
+    high_process       ss {+high=3.45}                        xxxx
+    low_read_short     tt {+low=1.45}                         xxxx
+    low_read_long      tt {+low=1.55}                         {3c5a 2.200}
+    low_write_short    tt {+write_low=1.45}                   xxxx
+    low_write_long     tt {+write_low=1.55}                   3c5a
+    low_centre_short   tt {+vdd=1.80 +temp=42.5 +low=1.40}    xxxx
+    low_centre_long    tt {+vdd=1.80 +temp=42.5 +low=1.45}    3c5a
     unwritten          tt {+unwritten}                        xxxx
     table_missing      tt {+holsram16_table=tests/cases/macro_model_absent.tab}    error
     table_garbled      tt {+holsram16_table=tests/cases/macro_model_garbled.tab}   error
     table_short_row    tt {+holsram16_table=tests/cases/macro_model_short_row.tab} error
+    table_old_format   tt {+holsram16_table=tests/cases/macro_model_old_format.tab} error
     table_holes        tt {+holsram16_table=tests/cases/macro_model_holes.tab}     error
     table_empty        tt {+holsram16_table=tests/cases/macro_model_empty.tab}     error
 }

@@ -96,7 +96,23 @@ report table_line_round_trip {
 }
 
 report table_short_row {
-    refuses {timing_table::read [file join $cases timing_short_row.tab]} "*10 fields, 11 needed*"
+    refuses {timing_table::read [file join $cases timing_short_row.tab]} "*9 fields, 10 needed*"
+}
+
+report table_old_format {
+    refuses {timing_table::read [file join $cases timing_old_format.tab]} "*11 fields, 10 needed*"
+}
+
+report table_zero_delay {
+    refuses {timing_table::read [file join $cases timing_zero_delay.tab]} "*wl_sae_ns = 0.0 is not positive*"
+}
+
+report table_fields_in_order {
+    near "wl_sae" [timing_table::at $known ss 1.62 -40 wl_sae_ns] 0.5
+    near "sae_dout" [timing_table::at $known ss 1.62 -40 sae_dout_ns] 0.6
+    near "high_min" [timing_table::at $known ss 1.62 -40 high_min_ns] 2.0
+    near "low_min" [timing_table::at $known ss 1.62 -40 low_min_ns] 1.5
+    near "setup" [timing_table::at $known ss 1.62 -40 setup_ns] 0.3
 }
 
 report table_garbled {
@@ -116,9 +132,9 @@ report table_missing {
 # ----------------------------------------------------------------------------
 
 report figures_last_value {
-    set text "develop_ns = 0.1\nsetup_ns = 2.5e-01\nconst.develop_ns = 0.2\n"
-    set figures [timing_table::figures $text {develop_ns setup_ns} run]
-    near "develop_ns" [dict get $figures develop_ns] 0.2
+    set text "wl_sae_ns = 0.1\nsetup_ns = 2.5e-01\nconst.wl_sae_ns = 0.2\n"
+    set figures [timing_table::figures $text {wl_sae_ns setup_ns} run]
+    near "wl_sae_ns" [dict get $figures wl_sae_ns] 0.2
     near "setup_ns" [dict get $figures setup_ns] 0.25
 }
 
