@@ -33,10 +33,14 @@ foreach path [concat $library $table $gates] {
 file mkdir $folder
 
 # compile, or stop; the image's log is kept beside it
-proc compile {image top sources} {
+# The logic bench runs the kit cells without delay, as the RTL; their unit
+# delay (1 ns on kit cells alone) would put a_q and ACT 1 ns behind d_q and
+# wr. The reset test keeps it, so that the routed netlist's cells settle in
+# order.
+proc compile {image top sources {unit_delay #1}} {
     global folder library
     if {[catch {
-        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s $top -o $folder/$image.vvp \
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=$unit_delay -s $top -o $folder/$image.vvp \
             {*}$sources {*}$library 2>@1
     } message]} {
         fail "$image does not compile: $message"
@@ -60,7 +64,7 @@ proc simulate {log image args} {
 # Logic bench: controller RTL inside the macro model, tt, 1.8 V, 27 C
 # ----------------------------------------------------------------------------
 
-compile logic logic_tb [list benches/logic_tb.sv {*}[lsort [glob model/*.sv]] rtl/holsram16_ctrl.sv]
+compile logic logic_tb [list benches/logic_tb.sv {*}[lsort [glob model/*.sv]] rtl/holsram16_ctrl.sv] {}
 set output [simulate logic logic +holsram16_table=$table]
 if {![regexp {logic_tb: checks = (\d+) failures = (\d+)} $output -> checks failures]} {
     fail "the logic bench printed no result"

@@ -4,10 +4,10 @@
 `timescale 1ns / 1ps
 
 module logic_tb;
-  localparam real PERIOD = 2.5;
+  localparam real PERIOD = 10.0;
 
   logic        clk   = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        ce    = 1'b0;
   logic        we    = 1'b0;
   logic [3:0]  addr  = 4'd0;
@@ -20,7 +20,11 @@ module logic_tb;
 
   holsram16 #(.PROCESS("tt")) dut (.*);
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  // high phase first
+  initial forever begin
+    #(PERIOD / 2.0) clk = 1'b1;
+    #(PERIOD / 2.0) clk = 1'b0;
+  end
 
   // ==========================================================================
   // Scoreboard
@@ -64,7 +68,7 @@ module logic_tb;
   endtask
 
   // ==========================================================================
-  // Stimulus: inputs move on the falling edge before E0
+  // Stimulus: inputs move on the falling edge before the rising one
   // ==========================================================================
 
   task automatic wait_ready();
@@ -129,22 +133,23 @@ module logic_tb;
   // Reset inside an access
   // ==========================================================================
 
-  real clk_wl, write_ns, precharge_ns;
+  real clk_sae;
 
-  // rst_n falls the given time after E0 and rises after two falling edges;
-  // a cut write leaves dout as it was, a cut read leaves it X
+  // rst_n falls the given time after the access's rising edge and rises
+  // after two falling edges; dout keeps its word, or shows the given one
   task automatic cut(input logic write, input logic [3:0] address, input logic [15:0] word,
-                     input real after_e0, input logic [15:0] want_word);
+                     input real after_edge, input logic [15:0] want_word,
+                     input logic keep_dout, input logic [15:0] want_read);
     logic [15:0] want_dout;
 
     access(write, address, word);
     pending_read = 1'b0;
-    want_dout    = write ? held_dout : 16'hxxxx;
+    want_dout    = keep_dout ? held_dout : want_read;
     @(posedge clk);
-    #(after_e0);
+    #(after_edge);
     rst_n = 1'b0;
-    $display("logic_tb: reset %.2f ns after E0 of a %0s of word %0d: expecting word %h, dout %h",
-             after_e0, write ? "write" : "read", address, want_word, want_dout);
+    $display("logic_tb: reset %.2f ns after the edge of a %0s of word %0d: expecting word %h, dout %h",
+             after_edge, write ? "write" : "read", address, want_word, want_dout);
     repeat (2) @(negedge clk);
     #0.6 rst_n = 1'b1;
     ce = 1'b0;
@@ -156,34 +161,53 @@ module logic_tb;
   endtask
 
   // ==========================================================================
-  // Control sequence of every access, checked mid-cycle
+  // Controller outputs, checked in the middle of each phase
   // ==========================================================================
+  // In a cycle that takes an access ACT is high for the high phase only,
+  // wr is we for the whole cycle, and a_q and d_q hold the inputs taken;
+  // in any other cycle ACT and wr are low and a_q and d_q keep their
+  // values. ready is low in reset and up to the first rising edge after it.
 
-  int   edges_since_e0 = -1;
-  logic access_write;
+  logic        ready_expected = 1'b0;
+  logic        took           = 1'b0;
+  logic        wr_expected    = 1'b0;
+  logic [3:0]  a_expected     = 4'd0;
+  logic [15:0] d_expected     = 16'd0;
 
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n) edges_since_e0 = -1;
-    else if (edges_since_e0 >= 0 && edges_since_e0 < 3) edges_since_e0++;
-    else if (ready === 1'b1 && ce === 1'b1) begin
-      edges_since_e0 = 0;
-      access_write   = we;
-    end else edges_since_e0 = -1;
+  always @(negedge rst_n) begin
+    ready_expected = 1'b0;
+    took           = 1'b0;
+    wr_expected    = 1'b0;
+    a_expected     = 4'd0;
+    d_expected     = 16'd0;
+  end
 
-  //                             pre_b  wlen  sae  wden  ready
-  function automatic logic [4:0] controls(input int edge_index, input logic write);
-    case (edge_index)
-      0:       return {1'b1, 1'b1,  1'b0,   write, 1'b0};
-      1:       return {1'b1, write, ~write, write, 1'b0};
-      2:       return {1'b1, 1'b0,  ~write, 1'b0,  1'b0};
-      default: return {1'b0, 1'b0,  1'b0,   1'b0,  1'b1};
-    endcase
-  endfunction
+  always @(posedge clk) if (rst_n === 1'b1) begin
+    took        = ready_expected && ce === 1'b1;
+    wr_expected = took && we === 1'b1;
+    if (took) begin
+      a_expected = addr;
+      d_expected = din;
+    end
+    ready_expected = 1'b1;
+  end
 
-  always @(negedge clk)
-    check($sformatf("controls {pre_b wlen sae wden ready}, edge E%0d", edges_since_e0),
-          16'({dut.pre_b, dut.wlen, dut.sae, dut.wden, ready}),
-          16'(controls(edges_since_e0, access_write)));
+  task automatic check_outputs(input logic high_phase);
+    logic [22:0] want;
+    logic [22:0] got;
+    got = {dut.act, dut.wr, ready, dut.a_q, dut.d_q};
+    if (rst_n !== 1'b1) want = '0;
+    else want = {high_phase & took, wr_expected, ready_expected, a_expected, d_expected};
+    check($sformatf("controller {act wr ready a_q d_q}, %0s phase", high_phase ? "high" : "low"),
+          16'(got[22:20]), 16'(want[22:20]));
+    check("a_q", 16'(got[19:16]), 16'(want[19:16]));
+    check("d_q", got[15:0], want[15:0]);
+  endtask
+
+  always @(posedge clk) begin
+    #(PERIOD / 4.0) check_outputs(1'b1);
+    #(PERIOD / 2.0) check_outputs(1'b0);
+  end
 
   // ==========================================================================
   // Sequence
@@ -195,7 +219,8 @@ module logic_tb;
   endtask
 
   initial begin
-    #5.6 rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #11 rst_n = 1'b1;
     held_dout = dout;
 
     // never written
@@ -241,24 +266,21 @@ module logic_tb;
     idle(1);
 
     // Reset inside an access, timed from the model's own timing here. A
-    // write cut before its row opens leaves the word if the row opens on
-    // precharged bitlines; cut while the row is open for less than
-    // write_ns it leaves X; cut later it leaves the new word. A read cut
-    // between sae and the amplifiers leaves X on dout.
-    clk_wl       = dut.core.delay(dut.core.CLK_WL);
-    write_ns     = dut.core.delay(dut.core.WRITE);
-    precharge_ns = dut.core.delay(dut.core.PRECHARGE);
+    // write cut while the clock is high loses its word; one cut after the
+    // falling edge has ended. A read cut before its sae gives X on dout,
+    // one cut after it goes on to its word.
+    clk_sae = dut.core.delay(dut.core.CLK_WL) + dut.core.delay(dut.core.WL_SAE);
     read(4'd2);
-    cut(1'b1, 4'd3, 16'h1234, 0.1, (clk_wl - 0.1 >= precharge_ns) ? expected[3] : 16'hxxxx);
-    cut(1'b1, 4'd4, 16'h4321, clk_wl + write_ns / 2.0, 16'hxxxx);
-    cut(1'b1, 4'd5, 16'hbeef, 2.0 * PERIOD - 0.2,
-        (2.0 * PERIOD - 0.2 - clk_wl >= write_ns) ? 16'hbeef : 16'hxxxx);
-    cut(1'b0, 4'd6, 16'h0000, PERIOD + 0.1, expected[6]);
+    cut(1'b1, 4'd3, 16'h1234, 0.1, 16'hxxxx, 1'b1, 16'h0000);
+    cut(1'b1, 4'd4, 16'h4321, PERIOD / 2.0 - 0.2, 16'hxxxx, 1'b1, 16'h0000);
+    cut(1'b1, 4'd5, 16'hbeef, PERIOD / 2.0 + 1.0, 16'hbeef, 1'b1, 16'h0000);
+    cut(1'b0, 4'd6, 16'h0000, clk_sae - 0.2, expected[6], 1'b0, 16'hxxxx);
+    cut(1'b0, 4'd7, 16'h0000, clk_sae + 0.2, expected[7], 1'b0, expected[7]);
     read_all();
     write(4'd4, 16'h0f0f);
-    write(4'd6, 16'hf0f0);
+    write(4'd3, 16'hf0f0);
     read(4'd4);
-    read(4'd6);
+    read(4'd3);
     read(4'd5);
     idle(1);
 
@@ -267,9 +289,9 @@ module logic_tb;
 
   // count limit in simulated time
   initial begin
-    #20000;
+    #80000;
     failures++;
-    $display("logic_tb: FAIL: the sequence did not end by 20 us");
+    $display("logic_tb: FAIL: the sequence did not end by 80 us");
     report();
   end
 endmodule

@@ -14,19 +14,23 @@ module reset_tb;
   logic        ce, we;
   logic [3:0]  addr;
   logic [15:0] din;
-  logic        pre_b, wlen, sae, wden, ready;
+  logic        act, wr, ready;
   logic [3:0]  a_q;
   logic [15:0] d_q;
 
   string       inputs;
   logic        watching = 1'b0;
-  logic [24:0] unknown  = '0;
+  logic [22:0] unknown  = '0;
   int          samples  = 0;
   integer      seed     = 7;
 
   holsram16_ctrl dut (.*);
 
-  always #1.25 clk = ~clk;
+  // 100 MHz, high phase first
+  initial forever begin
+    #5 clk = 1'b1;
+    #5 clk = 1'b0;
+  end
 
   task automatic drive(input logic unknown_inputs, input logic quiet);
     if (unknown_inputs) begin
@@ -40,18 +44,18 @@ module reset_tb;
     if (quiet && inputs == "x") {we, addr, din} = 'x;
   endtask
 
-  // every output bit, mid-cycle and just before the rising edge
+  // every output bit, in the middle of each phase and just before each edge
   task automatic sample();
-    logic [24:0] outputs;
-    outputs = {pre_b, wlen, sae, wden, ready, a_q, d_q};
+    logic [22:0] outputs;
+    outputs = {act, wr, ready, a_q, d_q};
     samples++;
-    for (int bit_index = 0; bit_index < 25; bit_index++)
+    for (int bit_index = 0; bit_index < 23; bit_index++)
       if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
   endtask
 
-  always @(negedge clk) if (watching) begin
-    sample();
-    #1.2 sample();
+  always @(clk) if (watching) begin
+    #2.5 sample();
+    #2.4 sample();
   end
 
   task automatic hold_reset(input int cycles);
@@ -61,7 +65,7 @@ module reset_tb;
       drive(inputs == "x", 1'b0);
       @(negedge clk);
     end
-    #0.4 rst_n = 1'b1;
+    #1.0 rst_n = 1'b1;
     watching = 1'b1;
     #0.1 sample();
     repeat (4) begin
@@ -81,14 +85,14 @@ module reset_tb;
     end
 
     // reset again inside the accesses, off the clock edges
-    #0.7;
+    #2.7;
     hold_reset(3);
     repeat (60) begin
       drive(1'b0, 1'b0);
       @(negedge clk);
     end
 
-    $display("reset_tb: inputs %s, %0d samples, unknown {pre_b wlen sae wden ready a_q d_q} %b",
+    $display("reset_tb: inputs %s, %0d samples, unknown {act wr ready a_q d_q} %b",
              inputs, samples, unknown);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;

@@ -52,17 +52,17 @@ set_input_transition 0.1 [all_inputs]
 # at the slow corner; set_output_delay states it as period less that time.
 #   a_q, d_q, wr  1.0 ns  the reset flip-flop dfrtp_1, 0.85 ns at ss with
 #                         its wire, and the uncertainty
-#   act           1.4 ns  behind the address by the XOR (0.32 to 0.36 ns
-#                         at ss): the dummy decode path starts after the
-#                         slowest address line
+#   act           1.6 ns  behind the address by the XNOR and the reset
+#                         gate (0.5 ns at ss): the dummy decode path starts
+#                         after the slowest address line
 #   ready         5.0 ns  reaches the accelerator by the falling edge, the
 #                         half cycle that its logic gets to raise ce
 # act is launched by both edges: act_rise's toggle on the rising edge
 # raises it and act_fall on the falling edge lowers it. Each edge's path
-# is held to 1.4 ns against the edge of its own kind, and the two cross
+# is held to 1.6 ns against the edge of its own kind, and the two cross
 # pairs, which are no path of the design, are cut. The falling edge's
-# path is the half-cycle path that ends a write's row: it lands by 6.4 ns,
-# 3.6 ns before the next access, in which the core's minimum low phase
+# path is the half-cycle path that ends a write's row: it lands by 6.6 ns,
+# 3.4 ns before the next access, in which the core's minimum low phase
 # closes the row and precharges the bitlines.
 # The minimum delays come first: a set_output_delay without -add_delay
 # replaces every delay already on the port.
@@ -74,11 +74,15 @@ set_output_delay -clock clk -min 0.0 $outputs
 set_output_delay -clock clk -clock_fall -min 0.0 -add_delay [get_ports act]
 
 set_output_delay -clock clk -max [expr {$period - 1.0}] -add_delay [get_ports {wr a_q[*] d_q[*]}]
-set_output_delay -clock clk -max [expr {$period - 1.4}] -add_delay [get_ports act]
-set_output_delay -clock clk -clock_fall -max [expr {$period - 1.4}] -add_delay [get_ports act]
+set_output_delay -clock clk -max [expr {$period - 1.6}] -add_delay [get_ports act]
+set_output_delay -clock clk -clock_fall -max [expr {$period - 1.6}] -add_delay [get_ports act]
 set_output_delay -clock clk -max [expr {$period - 5.0}] -add_delay [get_ports ready]
 set_false_path -rise_from [get_clocks clk] -through [get_ports act] -fall_to [get_clocks clk]
 set_false_path -fall_from [get_clocks clk] -through [get_ports act] -rise_to [get_clocks clk]
+
+# rst_n into ACT's gate: a reset asserts at any time and its release finds
+# both ACT flip-flops at 0, so the path carries no timed edge
+set_false_path -from [get_ports rst_n] -to [get_ports act]
 
 # loads: the input of the core's buf_2 on each line (tt Liberty); the wire
 # to the core is the core's own load

@@ -42,10 +42,12 @@ $(CTRL_GATES): $(CTRL_NETLIST) generators/gates_to_spice.tcl
 
 # Icarus image for d_cosim
 # The kit's functional models supply the address and act_rise flip-flops,
-# which the RTL places as kit cells.
+# which the RTL places as kit cells. They run without the kit's unit delay
+# (1 ns on kit cells alone), which would put a_q and act 1 ns behind d_q and
+# wr; d_cosim's own delay moves every output together.
 $(CTRL_COSIM): rtl/holsram16_pattern_driver.sv rtl/holsram16_ctrl.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s holsram16_pattern_driver -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s holsram16_pattern_driver -o $@ \
 	    rtl/holsram16_pattern_driver.sv rtl/holsram16_ctrl.sv $(CTRL_KIT_VERILOG)
 
 # d_cosim link check: the loopback stand-in gives 256 of 512 bits

@@ -217,30 +217,27 @@ module holsram16_core #(
   // (the row closes before a read's sae or a write's flip), or when ACT
   // falls with CLK still high (a reset inside the access).
 
-  logic        active  = 1'b0;
-  logic        writing = 1'b0;
-  logic        bad     = 1'b0;
+  logic        active   = 1'b0;
+  logic        writing  = 1'b0;
+  logic        bad      = 1'b0;
   logic [3:0]  row;
   logic [15:0] word;
   realtime     started;
-  int          reads   = 0;
-  int          spoiled = 0;
+  int          accesses = 0;
+  int          reads    = 0;
+  int          spoiled  = 0;
 
   always @(ACT) begin
     if (ACT !== 1'b0 && !active) begin
       active  = 1'b1;
       started = rose;
       row     = A;
-      word    = D;
       writing = WR;
       bad     = ACT === 1'bx || low < delay(LOW_MIN) || !in_grid(vdd, temp);
-      if (low < delay(LOW_MIN)) store(row, 16'hxxxx);
-      if (writing !== 1'b1) begin
-        reads++;
-        fork
-          drive_dout(reads, started + access_time() - $realtime);
-        join_none
-      end
+      accesses++;
+      fork
+        take_inputs(accesses);
+      join_none
     end else if (ACT === 1'bx && active) begin
       bad = 1'b1;
     end else if (ACT === 1'b0 && active) begin
@@ -269,6 +266,25 @@ module holsram16_core #(
       if (writing === 1'b0) DOUT = 16'hxxxx;
     end
   end
+
+  // Address, data and direction as the row opens
+  // ACT leaves the controller after a_q, d_q and wr, through its XOR; a
+  // simulation without cell delays moves them in one time step, so they
+  // are taken 1 ps after ACT.
+  task automatic take_inputs(input int access);
+    #0.001;
+    if (access != accesses) return;
+    row     = A;
+    word    = D;
+    writing = WR;
+    if (low < delay(LOW_MIN)) store(row, 16'hxxxx);
+    if (writing !== 1'b1) begin
+      reads++;
+      fork
+        drive_dout(reads, started + access_time() - $realtime);
+      join_none
+    end
+  endtask
 
   // dout of one read, unless a later event spoils it
   task automatic drive_dout(input int read, input real wait_ns);

@@ -14,7 +14,7 @@ file mkdir $work
 # images
 foreach process {tt ss} {
     if {[catch {
-        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s macro_model_tb \
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s macro_model_tb \
             -Pmacro_model_tb.PROCESS="$process" -o $work/$process.vvp \
             tests/cases/macro_model_tb.sv {*}[glob model/*.sv] rtl/holsram16_ctrl.sv \
             $kit/primitives.v $kit/sky130_fd_sc_hd.v 2>@1

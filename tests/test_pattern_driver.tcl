@@ -11,7 +11,7 @@ set work build/tests/pattern_driver
 file mkdir $work
 
 if {[catch {
-    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pattern_driver_tb \
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pattern_driver_tb \
         -o $work/tb.vvp tests/cases/pattern_driver_tb.sv rtl/holsram16_pattern_driver.sv \
         rtl/holsram16_ctrl.sv $kit/primitives.v $kit/sky130_fd_sc_hd.v 2>@1
 } message]} {

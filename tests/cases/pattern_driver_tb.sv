@@ -31,8 +31,12 @@ module pattern_driver_tb;
   endfunction
 
   // write as the row closes, read 3 ns into the access
+  // wr and a_q move in ACT's time step, so they are looked at 1 ps later.
   always @(negedge act) if (wr) memory[row_of(a_q)] = d_q;
-  always @(posedge act) if (!wr) #3 dout = stored(row_of(a_q));
+  always @(posedge act) begin
+    #0.001;
+    if (!wr) #3 dout = stored(row_of(a_q));
+  end
 
   initial begin
     if (!$value$plusargs("memory=%s", kind)) kind = "good";
