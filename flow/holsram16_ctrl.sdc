@@ -58,7 +58,7 @@ set_input_transition 0.1 [all_inputs]
 #   ready         5.0 ns  reaches the accelerator by the falling edge, the
 #                         half cycle that its logic gets to raise ce
 # act is launched by both edges: act_rise's toggle on the rising edge
-# raises it and act_fall on the falling edge lowers it. Each edge's path
+# raises it and act_n on the falling edge lowers it. Each edge's path
 # is held to 1.6 ns against the edge of its own kind, and the two cross
 # pairs, which are no path of the design, are cut. The falling edge's
 # path is the half-cycle path that ends a write's row: it lands by 6.6 ns,
