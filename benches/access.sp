@@ -16,8 +16,9 @@ Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
 * bench clock (100 MHz, in the stimulus) and reset, released after the
-* falling edge before the first access
-Vrst   rst_s VSS PWL(0 0 8.75n 0 8.85n {vdd})
+* falling edge at 5 ns; the controller is ready from the rising edge at
+* 10 ns, and the first access starts at 20 ns
+Vrst   rst_s VSS PWL(0 0 5.75n 0 5.85n {vdd})
 Rrst   rst_s rst_n 100
 
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
@@ -52,7 +53,7 @@ save v(clk) v(xcore.sae_i) v(xcore.bl15) v(xcore.blb15) v(xcore.pre_b_i)
 + v(a_q0) v(a_q1) v(a_q2) v(a_q3)
 + v(d_q0) v(d_q1) v(d_q2) v(d_q3) v(d_q4) v(d_q5) v(d_q6) v(d_q7)
 + v(d_q8) v(d_q9) v(d_q10) v(d_q11) v(d_q12) v(d_q13) v(d_q14) v(d_q15)
-tran 20p 141.01n 0 20p
+tran 20p 151.01n 0 20p
 
 * No start-state check here: at ss_cold the operating point holds no cell
 * (doc/notes/access_ss_cold_start_state.md), while every row that the deck
@@ -278,14 +279,18 @@ let t_clk_wl_ns = to_wl*1e9
 let t_rwl_lead_ns = rwl_lead*1e9
 let t_wl_sae_ns = to_sae*1e9
 
-* shortest high phase: every read's clk 50 % to sae 50 %, and the writes'
-* clk 50 % to the flip of the written cell of column 0 in row 0 (accesses
-* 2 and 4); shortest low phase: the falling clk 50 % to the later of the
+* shortest high phase: every read's clk 50 % to sae 50 %, and clk 50 % to
+* the flip of the written cell of column 0 in row 0 (access 4, 0 to 1);
+* shortest low phase: the falling clk 50 % to the later of the
 * bitlines of column 15 and the replica back at 90 % and sae at 10 %
 let high_min = 0
 let low_min = 0
 let top90 = 0.9*supply
 let bottom10 = 0.1*supply
+* the lowest of column 15's bitlines and the replica bitline: one of them
+* is low at every falling edge, the read or written line
+let lowest = (v(xcore.bl15) + v(xcore.blb15) - abs(v(xcore.bl15) - v(xcore.blb15)))/2
+let lowest = (lowest + v(xcore.rbl) - abs(lowest - v(xcore.rbl)))/2
 let k = 0
 while k lt accesses
   let word = word{$&k}
@@ -298,13 +303,10 @@ while k lt accesses
   end
   if word ne -2
     meas tran fall_edge when v(clk)=$&half fall=1 td=$&edge
-    meas tran back_bl when v(xcore.bl15)=$&top90 rise=1 td=$&fall_edge
-    meas tran back_blb when v(xcore.blb15)=$&top90 rise=1 td=$&fall_edge
-    meas tran back_rbl when v(xcore.rbl)=$&top90 rise=1 td=$&fall_edge
-    meas tran sae_low when v(xcore.sae_i)=$&bottom10 fall=1 td=$&fall_edge
-    let last = back_bl gt back_blb ? back_bl : back_blb
-    let last = back_rbl gt last ? back_rbl : last
+    meas tran back when lowest=$&top90 rise=1 td=$&fall_edge
+    let last = back
     if word ge 0
+      meas tran sae_low when v(xcore.sae_i)=$&bottom10 fall=1 td=$&fall_edge
       let last = sae_low gt last ? sae_low : last
     end
     let this = last - fall_edge
@@ -312,7 +314,7 @@ while k lt accesses
   end
   let k = k + 1
 end
-foreach n 2 4
+foreach n 4
   let start = first_e0 + $n*period - 0.5n
   meas tran edge when v(clk)=$&half rise=1 td=$&start
   meas tran flipped when v(xcore.xcol0.xr0.q)=$&half cross=1 td=$&edge

@@ -14,17 +14,20 @@ holsram16 pattern: checkerboard and inverse at 100 MHz, controller in d_cosim
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock, 400 MHz, as a logic source: it feeds only the pattern driver
-* in Icarus and no transistor. Its edges fall where the analog pulse's 50 %
-* points (1.275 ns + 2.5 ns k rising, 1.25 ns later falling) came out of the
-* bridge, 1 ps later: a phase of -3.744 degrees is 26 ps.
+* bench clock, 100 MHz. The core takes it as an analog pulse (its
+* precharge interlock); the pattern driver in Icarus takes it as a logic
+* source, so that no bridge samples an analog edge. The logic edges fall
+* 1 ps after the pulse's 50 % points (25 ps + 10 ns k rising, 5 ns later
+* falling): a phase of -0.936 degrees is 26 ps.
+Vclk       clk VSS PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Vclk_cntl  clk_cntl VSS 0
 Aclk       clk_cntl logic_clk clock
-.model clock d_osc (cntl_array = [-1 1] freq_array = [400e6 400e6]
-+ duty_cycle = 0.5 init_phase = -3.744 rise_delay = 1p fall_delay = 1p)
+.model clock d_osc (cntl_array = [-1 1] freq_array = [100e6 100e6]
++ duty_cycle = 0.5 init_phase = -0.936 rise_delay = 1p fall_delay = 1p)
 
-* reset, through the source's own impedance
-Vrst   rst_s VSS PWL(0 0 5n 0 5.05n {vdd})
+* reset, through the source's own impedance, released after the falling
+* edge at 5 ns
+Vrst   rst_s VSS PWL(0 0 6n 0 6.05n {vdd})
 Rrst   rst_s rst_n 100
 
 * analog to logic
@@ -42,7 +45,7 @@ Ain [rst_n dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
 Adriver [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13
 + logic_dout12 logic_dout11 logic_dout10 logic_dout9 logic_dout8 logic_dout7
 + logic_dout6 logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1
-+ logic_dout0] [logic_pre_b logic_wlen logic_sae logic_wden logic_a_q3
++ logic_dout0] [logic_act logic_wr logic_a_q3
 + logic_a_q2 logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13
 + logic_d_q12 logic_d_q11 logic_d_q10 logic_d_q9 logic_d_q8 logic_d_q7
 + logic_d_q6 logic_d_q5 logic_d_q4 logic_d_q3 logic_d_q2 logic_d_q1 logic_d_q0
@@ -53,20 +56,20 @@ Adriver [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13
 + sim_args = ["$ROOT/build/cosim/holsram16_pattern.vvp"])
 
 * logic to analog, 50 ps edges
-Aout [logic_pre_b logic_wlen logic_sae logic_wden logic_a_q3 logic_a_q2
+Aout [logic_act logic_wr logic_a_q3 logic_a_q2
 + logic_a_q1 logic_a_q0 logic_d_q15 logic_d_q14 logic_d_q13 logic_d_q12
 + logic_d_q11 logic_d_q10 logic_d_q9 logic_d_q8 logic_d_q7 logic_d_q6
 + logic_d_q5 logic_d_q4 logic_d_q3 logic_d_q2 logic_d_q1 logic_d_q0
 + logic_bits_ok9 logic_bits_ok8 logic_bits_ok7 logic_bits_ok6 logic_bits_ok5
 + logic_bits_ok4 logic_bits_ok3 logic_bits_ok2 logic_bits_ok1 logic_bits_ok0]
-+ [pre_b wlen sae wden a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10
++ [act wr a_q3 a_q2 a_q1 a_q0 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10
 + d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 bits_ok9 bits_ok8 bits_ok7
 + bits_ok6 bits_ok5 bits_ok4 bits_ok3 bits_ok2 bits_ok1 bits_ok0] to_analog
 .model to_analog dac_bridge (out_low = 0 out_high = {vdd} out_undef = {vdd/2}
 + t_rise = 50p t_fall = 50p)
 
 * macro
-Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
+Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vddm VSS holsram16_core
@@ -77,7 +80,8 @@ Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
 * start state: every cell and dout latch at 0
 .include core_initial.sp
 
-* 64 accesses from 8.75 ns; the last check is made at 647.5 ns
+* 64 accesses from 20 ns, one a cycle; the last read is checked at the
+* rising edge at 660 ns
 * Only the count is kept: the whole core saved over 0.67 us would fill memory.
 * bypass=1: a device whose terminal voltages moved less than the tolerances
 * since its last evaluation keeps it; every printed figure stays within the

@@ -15,8 +15,10 @@ Vddc  vddc VSS {vdd}
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock: 100 MHz, in the stimulus
-Vrst   rst_s VSS PWL(0 0 8.75n 0 8.85n {vdd})
+* bench clock: 100 MHz, in the stimulus. Reset is released after the
+* falling edge at 5 ns; the controller is ready from the rising edge at
+* 10 ns, and the first access starts at 20 ns.
+Vrst   rst_s VSS PWL(0 0 5.75n 0 5.85n {vdd})
 Rrst   rst_s rst_n 100
 
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
@@ -44,7 +46,7 @@ Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 save v(clk) i(vddc) i(vddm)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 50p 91.01n 0 50p
+tran 50p 101.01n 0 50p
 
 * start state in every cell and dout latch
 .include core_initial_check.sp

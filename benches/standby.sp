@@ -15,8 +15,10 @@ Vddc  vddc VSS {vdd}
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock: 100 MHz, in the stimulus
-Vrst   rst_s VSS PWL(0 0 8.75n 0 8.85n {vdd})
+* bench clock: 100 MHz, in the stimulus. Reset is released after the
+* falling edge at 5 ns; the controller is ready from the rising edge at
+* 10 ns, and the first access starts at 20 ns.
+Vrst   rst_s VSS PWL(0 0 5.75n 0 5.85n {vdd})
 Rrst   rst_s rst_n 100
 
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
@@ -42,7 +44,7 @@ Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 .option klu bypass=1
 .control
 save v(clk) i(vddc) i(vddm) v(xcore.pre_b_i) v(xcore.wl5) v(xcore.wl10)
-tran 100p 99.01n 0 100p
+tran 100p 109.01n 0 100p
 
 * start state in every cell and dout latch
 .include core_initial_check.sp
@@ -58,12 +60,12 @@ foreach node clk xcore.pre_b_i xcore.wl5 xcore.wl10
   end
 end
 
-* the last access ends at 50 ns; the clock rises once more at 50 ns and
-* stops low at 55 ns
-meas tran ctrl_amps avg i(vddc) from=79n to=99n
-meas tran core_amps avg i(vddm) from=79n to=99n
-meas tran wordline_high max v(xcore.wl5) from=79n to=99n
-meas tran precharge_gate max v(xcore.pre_b_i) from=79n to=99n
+* the last access ends at 60 ns; the clock rises once more at 60 ns and
+* stops low at 65 ns
+meas tran ctrl_amps avg i(vddc) from=89n to=109n
+meas tran core_amps avg i(vddm) from=89n to=109n
+meas tran wordline_high max v(xcore.wl5) from=89n to=109n
+meas tran precharge_gate max v(xcore.pre_b_i) from=89n to=109n
 let i_ctrl_ua = -ctrl_amps*1e6
 let i_core_ua = -core_amps*1e6
 let i_standby_ua = i_ctrl_ua + i_core_ua

@@ -13,7 +13,7 @@
 # 50 to 200 ps in 10 ps steps, so the capture's hold is exercised at
 # every corner.
 
-set first_ns   10.0
+set first_ns   20.0
 set access_ns  10.0
 set edge_ps    100
 set clock_ps   25

@@ -5,7 +5,8 @@
 # RUN is a finished sign-off run of signoff/holsram16.toml (default
 # build/signoff/holsram16). Read access comes from its values.csv, the
 # model's and the transistors' access times from its model bench logs, and
-# setup, hold and the minimum period from model/holsram16_timing.tab at each
+# setup, hold and the minimum high and low phases of clk from
+# model/holsram16_timing.tab at each
 # corner's point, as the model reads them. The tables are written between
 # their marker lines in README.md and doc/datasheet.rst.
 
@@ -99,20 +100,16 @@ set readme {}
 foreach corner $corners {
     dict with corner {
         set at {}
-        foreach field {setup_ns hold_ns precharge_ns develop_ns clk_wl_ns clk_sae_ns write_ns} {
+        foreach field {setup_ns hold_ns high_min_ns low_min_ns} {
             if {[catch {timing_table::at $rows $process $vdd $temp $field} figure]} {
                 fail $figure
             }
             dict set at $field $figure
         }
-        dict with at {
-            # the model's three windows: precharge, read window, and half
-            # the write time, since a write holds its row for two periods
-            set period [expr {max($precharge_ns, $develop_ns + $clk_wl_ns - $clk_sae_ns, $write_ns / 2)}]
-        }
         set access [value read_access $name]
         lappend datasheet [list $name [format %.3f $access] [format %.3f [dict get $at setup_ns]] \
-            [format %.3f [dict get $at hold_ns]] [format %.3f $period]]
+            [format %.3f [dict get $at hold_ns]] [format %.3f [dict get $at high_min_ns]] \
+            [format %.3f [dict get $at low_min_ns]]]
         set bench [printed $name {model_access_ns transistor_access_ns access_error_pct}]
         lappend readme [format "| %s | %.4f | %.4f | %.3f | %.3f | %.3f |" $name \
             [dict get $bench model_access_ns] [dict get $bench transistor_access_ns] \
@@ -136,7 +133,8 @@ set lines [list \
     "     - Read access" \
     "     - Setup" \
     "     - Hold" \
-    "     - Minimum clk period"]
+    "     - Minimum high phase" \
+    "     - Minimum low phase"]
 foreach row $datasheet {
     lappend lines "   * - [lindex $row 0]"
     foreach cell [lrange $row 1 end] {
