@@ -19,14 +19,24 @@ half-selected.
 The cell is a ratioed 6T cell whose pull-down is twice the access width
 and whose pull-up equals it. Each bitline pair has a PMOS precharge and
 equaliser, an NMOS write driver gated by write enable, and an untrimmed
-current-latch sense amplifier with PMOS bitline isolation. The latch is
-two cross-coupled inverters over an NMOS tail switched by sae, and the
-isolation devices cut it off the bitlines as it fires. Its two nodes set
-and reset a NAND2 latch through gates that sae enables, so dout holds the
-last read while the latch nodes are precharged and through any write. The
-row decoder is two static 2-to-4 predecoders, enabled by wlen, feeding 16
-NAND2 and inverter wordline drivers. The access controller is
-SystemVerilog on sky130_fd_sc_hd, taken through the stock OpenROAD flow.
+current-latch sense amplifier with PMOS bitline isolation. Each amplifier
+has a local sae buffer with two phases: ISO cuts the isolation, and FIRE,
+two gates later, starts the latch's NMOS tail, so the latch never pulls on
+the bitlines. Its two nodes set and reset a NAND2 latch through gates that
+FIRE enables, so dout holds the last read while the latch nodes are
+precharged and through any write. The row decoder is two static 2-to-4
+predecoders, enabled by wlen, feeding 16 NAND2 and inverter wordline
+drivers. The access controller is SystemVerilog on sky130_fd_sc_hd, taken
+through the stock OpenROAD flow.
+
+The read is self-timed. A 17th column at the far end of the rows, the
+replica, has four cells that always read 0 on a replica wordline, driven
+and loaded as a row. Its bitline falls about four times as fast as a read
+bitline; a trip gate on it fires sae, and sae ends the row. wlen comes
+through a dummy decode path, a copy of the address flip-flop, its buffer
+and a predecoder gate, so it follows the slowest address line at every
+corner. Precharge is held off by an interlock until the clock, the
+replica wordline and wden are all low.
 
 The macro holds no feedback amplifier and no self-biased block, so no
 stability or start-up figure applies. The sense amplifier's latch is
@@ -40,23 +50,28 @@ The blocks are connected as shown below.
    clk rst_n ce we addr[3:0] din[15:0]
      |    |   |  |     |         |
    +-v----v---v--v-----v---------v-------------------------------+
-   | holsram16_ctrl: phase counter, registered controls, capture  |
-   | flip-flops behind a kit clock gate, wlen and wden behind a   |
-   | second one, one hold delay cell on each input                |
-   +--+------+------+------+--------+-----------+----------------+
-    pre_b   wlen   sae    wden    a_q[3:0]    d_q[15:0]   ready
-      |      |      |      |        |            |
-      |      |      |      |   kit buffers; wlen and wden delayed
-      |   +--v------+------+--------v--------+   |
-      |   | 2 x holsram16_predec (wlen gated) |   |
-      |   | 16 x holsram16_wldrv (NAND2, INV) |   |
-      |   +---------------+-------------------+   |
-      |                   | wl[15:0]              |
-      |   +---------------v-----------------------v-----------+
-      +-->| 16 columns: holsram16_precharge, 16 cells,        |
-          | holsram16_writedrv, holsram16_senseamp            |
-          +-----------------------------+----------------------+
-                                        | dout[15:0]
+   | holsram16_ctrl: flip-flops on clk with an enable; act from   |
+   | the rising edge's flip-flop to the falling edge's; wr        |
+   +--+------+---------+--------------+-----------------+--------+
+      |     act        wr          a_q[3:0]          d_q[15:0]   ready
+      |      |          |             |                 |
+   +--v------v----------v---+   kit buffers             |
+   | holsram16_seq: dummy   |         |                 |
+   | decode path -> wlen,   |  +------v-------------+    |
+   | replica wordline,      |  | 2 x holsram16_predec|   |
+   | wden, precharge        |  | 16 x holsram16_wldrv|   |
+   | interlock              |  +------+-------------+    |
+   +--+-----+------+--------+         | wl[15:0]         |
+    pre_b  rwl   wden  ^ sae          |                  |
+      |     |      |   |   +----------v------------------v------+
+      |     |      |   |   | 16 columns: holsram16_precharge,   |
+      +-----|------+---|-->| 16 cells, holsram16_writedrv,      |
+      |     v          |   | holsram16_senseamp (local buffer)  |
+      |  +-------------+-+ +------------------+-----------------+
+      +->| holsram16_     |--- sae ----------->|  dout[15:0]
+         | replica: 17th  |
+         | column, trip   |
+         +----------------+
 
 2 Pins
 ======
@@ -73,16 +88,18 @@ between VSS and VDD.
      - Function
    * - clk
      - in
-     - Clock, 400 MHz. An access takes four cycles, so words are read or
-       written at 100 MHz.
+     - Clock, 100 MHz. One rising edge starts one access, so words are
+       read or written at 100 MHz. Its high and low phases must each be
+       at least the minimum of section 4.
    * - rst_n
      - in
      - Asynchronous reset, active low. Every control goes to its idle
-       level. Release it after a falling edge of clk (section 4).
+       level. Release it after a falling edge of clk (section 4); ready
+       rises at the next rising edge.
    * - ce
      - in
-     - Chip enable, sampled at the rising edge that starts an access
-       while ready is high.
+     - Chip enable, sampled at every rising edge while ready is high:
+       high starts an access at that edge.
    * - we
      - in
      - Write enable, captured with the address: 1 writes, 0 reads.
@@ -94,11 +111,12 @@ between VSS and VDD.
      - Write data, captured at the start of a write.
    * - dout[15:0]
      - out
-     - Read data. It changes only at the sense enable of a read and
-       holds through writes and idle cycles.
+     - Read data. It changes only at the sense enable of a read, within
+       the read's high phase, and holds through writes and idle cycles.
    * - ready
      - out
-     - High in the cycle in which a new access may start.
+     - High whenever a rising edge may start an access: from the first
+       rising edge after reset on.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V.
@@ -106,36 +124,48 @@ between VSS and VDD.
 3 Operation
 ===========
 
-An access starts at the rising clk edge E0 at which ready and ce are both
-high. Address, data and we are captured at E0, and the controls follow the
-table below. All controls change only on clk edges, from flip-flops.
+An access starts at a rising clk edge E0 at which ready and ce are both
+high. Address, data and we are captured at E0 in flip-flops with an
+enable. The controller raises act at E0 and lowers it at the next falling
+edge, from a flip-flop on each edge, and holds wr high through a write's
+cycle. The core times the rest, as the table below gives.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge
+   * - Event
      - Read
      - Write
-   * - E0 (0 ns)
-     - address latched, precharge off, wlen high
-     - address and data latched, precharge off, wlen and wden high
-   * - E1 (2.5 ns)
-     - sae high (latch fires, dout loads), wlen low
-     - none
-   * - E2 (5.0 ns)
-     - none
-     - wlen and wden low
-   * - E3 (7.5 ns)
-     - precharge on, sae low
+   * - E0, rising edge
+     - precharge off (clk in the interlock); act high
+     - precharge off; act and wr high
+   * - act through the dummy decode path
+     - wlen high: the row and the replica wordline rise
+     - wlen high: the row and the replica wordline rise, then wden
+   * - replica bitline at its trip point
+     - sae high: the amplifiers' local buffers cut the isolation and
+       fire the latches, dout loads; sae lowers wlen, the row closes
+     - none: wr holds the trip gate off
+   * - falling edge
+     - none (the row has closed at sae)
+     - act low: wlen low, the row and the replica wordline close, then
+       wden falls
+   * - clk, replica wordline and wden all low
+     - precharge on: the bitlines and the replica bitline are restored,
+       sae falls, the isolation reconnects the latch nodes
      - precharge on
-   * - E4 (10 ns)
+   * - next rising edge
      - next access
      - next access
 
-Precharge and wordline never overlap. The sense amplifier's latch meets
-the bitlines again only under precharge. With the clock stopped and every
-control idle (precharge on, wordlines, sae and wden low) the macro is in
-standby. A word never written since power-up reads as an unknown value.
+Precharge and wordline never overlap: precharge waits for the replica
+wordline, which closes with the row, and for wden. A read whose high
+phase ends before its replica trips closes its row on the falling edge,
+through act, and leaves no row open into the next access; its own dout is
+then not valid. The sense amplifier's latch meets the bitlines again only
+under precharge. With the clock stopped low and no access, the macro is
+in standby: precharge on, wordlines, sae and wden low. A word never
+written since power-up reads as an unknown value.
 
 4 Timing
 ========

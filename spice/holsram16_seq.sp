@@ -7,7 +7,8 @@
 * the core from them and from the replica:
 *  - wlen comes through a dummy decode path, a copy of the address buffer
 *    and of a predecoder gate, so that it follows the slowest address line
-*    at every corner; sae ends it in a read, ACT's fall in a write;
+*    at every corner; sae ends it in a read, CLK's fall in a write (and in
+*    a read whose replica has not tripped by then);
 *  - the replica wordline is driven as every row is, through a predecoder
 *    gate and a wordline driver, with the same load on its predecoder line;
 *  - wden is high while WR and the row (wlen or the replica wordline) are,
@@ -19,10 +20,14 @@
 .subckt holsram16_seq CLK ACT WR SAE RWL WLEN_I PRE_B_I WDEN_I WR_I VDD VSS
 
 * dummy decode path: ACT through a copy of the address buffer (buf_2) and
-* of a predecoder's row-3 gate, EN taken by not-sae so that sae ends a read
+* of a predecoder's row-3 gate, ACT & CLK & not-sae. ACT rises after CLK,
+* so it sets the rise; CLK's fall ends the row one gate later, where
+* ACT's own fall comes through the controller's falling-edge flip-flop and
+* its gate, about 1.5 ns later at ss, 1.5 V (doc/notes/write_row_close.md);
+* EN, at the top of the stack, takes not-sae, so that sae ends a read.
 Xact    ACT    VSS VSS VDD VDD act_i    sky130_fd_sc_hd__buf_2
 Xsaeb   SAE    VSS VSS VDD VDD sae_b    sky130_fd_sc_hd__inv_1
-Xdum    act_i VDD sae_b dum0 dum1 dum2 dum3 VDD VSS holsram16_predec
+Xdum    act_i CLK sae_b dum0 dum1 dum2 dum3 VDD VSS holsram16_predec
 * wlen into eight NAND3 tops of the two predecoders, four of the replica's
 * predecoder and the wden gate, about 35 fF
 Xwlen   dum3   VSS VSS VDD VDD WLEN_I   sky130_fd_sc_hd__buf_4
