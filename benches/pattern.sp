@@ -15,15 +15,23 @@ Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
 * bench clock, 100 MHz. The core takes it as an analog pulse (its
-* precharge interlock); the pattern driver in Icarus takes it as a logic
-* source, so that no bridge samples an analog edge. The logic edges fall
-* 1 ps after the pulse's 50 % points (25 ps + 10 ns k rising, 5 ns later
-* falling): a phase of -0.936 degrees is 26 ps.
-Vclk       clk VSS PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
+* precharge interlock and dummy decode gate) through the source's 100 ohm,
+* as in the other whole-core decks: the pulse straight on the core's pin
+* took 192 s and 28 Newton iterations a time point over the first 40 ns at
+* tt, against 29 s and 4 with the resistor. The pattern driver in Icarus
+* takes the clock as a logic source, so that no bridge samples an analog
+* edge. Its rising edges fall at 26 ps + 10 ns k, 1 ps after the pulse's
+* 50 % points (25 ps + 10 ns k): d_osc starts a period with its high half,
+* so the phase is 180 degrees less the 0.936 degrees of 26 ps. At -0.936
+* degrees the two clocks ran in opposite phase, the reset was released
+* while the logic clock was high, and the controller in Icarus took no
+* access (bits_ok 0).
+Vclk       clk_s VSS PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
+Rclk       clk_s clk 100
 Vclk_cntl  clk_cntl VSS 0
 Aclk       clk_cntl logic_clk clock
 .model clock d_osc (cntl_array = [-1 1] freq_array = [100e6 100e6]
-+ duty_cycle = 0.5 init_phase = -0.936 rise_delay = 1p fall_delay = 1p)
++ duty_cycle = 0.5 init_phase = 179.064 rise_delay = 1p fall_delay = 1p)
 
 * reset, through the source's own impedance, released after the falling
 * edge at 5 ns

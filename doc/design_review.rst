@@ -268,14 +268,17 @@ table. No limit was eased.
        latch nodes fell with the bitlines, and every read rested on a
        full bitline swing.
      - high
-     - Designed and measured, held back: a local sae buffer whose ISO phase
-       cuts a 4 um isolation two gates before its FIRE phase starts the
-       tail, latch NMOS 3.36/0.3 um, read a 100 mV split in 30 of 30
-       mismatch samples at ss_cold on its drawn column, but with its
-       extracted loads the power bench gave 1.136 to 1.249 mW against
-       1 mW (doc/notes/sense_amp_small_split.md). The self-timed read,
-       which ends the bitline swing at sae, is to pay for it.
-     - signoff/pending (sense_amplifier_small_split); the runs in the note.
+     - A local sae buffer in each amplifier: ISO cuts a 4 um isolation
+       two gates before FIRE starts the tail; latch NMOS 3.36/0.3 um
+       (8.5 mV sigma, 25 mV at 3 sigma). Its power is paid for by the
+       self-timed read, which ends the bitline swing at sae and runs the
+       controller on one 100 MHz clock (doc/notes/sense_amp_small_split.md).
+     - Column bench's small-split read after its present reads, sae fired
+       by the real trip gate and sae driver when the far cell's split
+       reaches 100 mV, within 10 mV at the nominal sample; row sense_100mv
+       (small_split_errors 0 in 30 samples at ss_cold, fs_cold, sf_hot);
+       `make senseamp` (the amplifier alone, 10 samples a corner) and
+       `make sense-min-split`.
    * - M2
      - The drawn latch flipped only beyond -38 mV with BL and BLB held
        apart at tt, where the schematic flips at 0 mV: SA coupled 0.36 fF
@@ -296,9 +299,8 @@ table. No limit was eased.
        cell current sets 0.15 ns of the access at ss_cold.
      - medium
      - Replica-bitline sense enable and a wordline path that tracks the
-       address, planned for the self-timed read, once M1 and M2 hold.
-       Not built yet.
-     - signoff/pending (the self-timed read is not built yet).
+       address: the self-timed read of section 6.
+     - Section 6 (S1 to S5).
    * - M4
      - The model's input window ended at E0 + hold, before E0 where the
        hold time is negative: a change 0.1 ns before E0 gave the new word
@@ -312,13 +314,13 @@ table. No limit was eased.
      - No clock uncertainty and no output constraints in the controller's
        SDC; 0.1 ns of uncertainty made setup fail by 0.018 ns.
      - medium
-     - Measured, held back: setup uncertainty 0.1 ns, hold 0.05 ns and
-       output delays on the controls and ready met timing (setup slack
-       0.054 ns, hold 0.091 ns), but the controller built with them and
-       the M10 change drew 0.508 mW against about 0.46 mW, and the macro
-       1.020 mW (doc/notes/flow_output_constraints.md).
-     - signoff/pending (controller_constraints); flow bench slack with the
-       present constraints.
+     - The one-edge controller's SDC: clock uncertainty 0.1 ns for setup
+       (50 ps of clock jitter and 50 ps of skew in the accelerator's
+       tree) and 0.05 ns for hold (skew); output delays on act, wr, a_q,
+       d_q and ready; act's falling-edge path checked against the falling
+       edge (doc/notes/flow_output_budget.md, flow_act_half_cycle.md).
+     - flow bench: flow_setup_slack, flow_hold_slack and flow_violations
+       rows with these constraints.
    * - M6
      - The README's and datasheet's tt setup, hold and minimum period did
        not follow from the committed timing table.
@@ -349,21 +351,21 @@ table. No limit was eased.
        amplifier or on dout: dout15 (drawn) settled 0.26 ns after dout0
        at ss_cold.
      - low
-     - Measured, held back: the drawn amplifier's extracted wire loads on
-       every net of the fifteen schematic amplifiers and their dout added
-       0.113 mW to the power bench (1.136 to 1.249 mW with the held-back
-       amplifier). The power row is met only without them.
-     - signoff/pending (schematic_amplifier_wire); the power runs in
-       doc/notes/sense_amp_small_split.md.
+     - The drawn amplifier's extracted wire loads (node capacitance of
+       every net inside it, and dout) on the fifteen schematic columns,
+       typed out by generators/gen_core.tcl, which fails on a net that the
+       amplifier's schematic lacks.
+     - access and power benches at every corner (the power row includes
+       them).
    * - M10
      - In a write, wden fell 0.5 ns before the wordline, which left the
        row open on undriven bitlines.
      - low
-     - Measured, held back with M5: a write's row closed at E1 and wden held
-       to E2 gave the row 2.19 ns ahead of wden at tt, but the controller
-       then drew 0.508 mW (doc/notes/write_wordline_wden.md).
-     - signoff/pending (write_wordline_before_wden); the access bench prints
-       t_wl_wden_ns at every corner, with no row on it.
+     - wden = (wlen or the replica wordline) and wr: it falls only after
+       the replica wordline, which closes with the row; precharge waits
+       for wden in turn.
+     - access bench, row wordline_before_wden (t_wl_wden_ns at least 0)
+       at every corner.
    * - M11
      - CI took 56 and 61 minutes on 8 cores, and on 2 cores `.ci/run`
        failed after 121 minutes (the flow bench timed out beside the
