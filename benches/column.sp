@@ -1,30 +1,37 @@
-holsram16 column bench: far cell read after the opposite value, core read timing
+holsram16 column bench: far cell read after the opposite value, replica-timed sae
 * ============================================================================
-* column.sp: one column with the core's wordline and sae paths
+* column.sp: one column with the core's sequencing, replica and decoder
 * ============================================================================
 * bypass=1: a device whose terminal voltages moved less than the tolerances
 * since its last evaluation keeps it; every printed figure stays within the
 * bounds of the step comparisons (doc/notes/step_settings.md)
 .option klu bypass=1
-* holsram16_column and its cells come from the sign-off cell list; the
-* decoder blocks are included too, for a configuration that lists the
-* column alone
+* holsram16_column, the replica and their cells come from the sign-off cell
+* list; the other blocks are included too, for a configuration that lists
+* the column alone
 .include ../spice/holsram16_predec.sp
 .include ../spice/holsram16_wldrv.sp
+.include ../spice/holsram16_seq.sp
+.include ../spice/holsram16_replica.sp
 
 * ---------------------------------------------------------------- supplies
 Vvdd   VDD 0 {vdd}
 Vvss   VSS 0 0
 .csparam half = {vdd/2}
 .csparam supply = {vdd}
+* split at which the small-split reads fire sae (make sense-min-split moves it)
+.param split_target = 0.1
+.csparam target = {split_target}
+.csparam mismatch = {MC_MM_SWITCH}
 
 * ---------------------------------------------------------------- schedule
-* One access every 10 ns from 2 ns: E0 +0, E1 +2.5, E2 +5, E3 +7.5 ns.
-*  access  0   1   2   3   4   5   6   7   8   9   10  11  12
-*  op      W0  W1  R   R   R   W1  W0  R   R   R   R   W0  R
-*  row     15  0   15  0   15  15  0   15  15  0   15  15  15
-*  DOUT    -   -   0   1   0   0   0   1   1   0   1   1   0
+* One access a clock cycle, rising edges at 2 ns + 10 ns k.
+*  access  0  1  2  3  4  5  6  7  8  9  10 11 12 13 14 15 16 17 18
+*  op      W0 W1 R  R  R  W1 W0 R  R  R  R  W0 R  W1 R  W0 R  W1 R
+*  row     15 0  15 0  15 15 0  15 15 0  15 15 15 15 15 15 15 15 15
+*  DOUT    -  -  0  1  0  0  0  1  1  0  1  1  0  0  1  1  0  0  1
 * Writes 5 and 11 pull the line of the opposite value low while DOUT holds.
+* Reads 14, 16 and 18 fire sae at a small split (see the analysis below).
 
 * start state: every cell and the dout latch at 0
 * The operating point leaves the cells metastable, or at random under
@@ -35,71 +42,50 @@ Vvss   VSS 0 0
 .nodeset v(xdut.xcol.xr12.q)=0 v(xdut.xcol.xr13.q)=0 v(xdut.xcol.xr14.q)=0 v(xdut.xcol.xr15.q)=0
 .nodeset v(xdut.xcol.xsa.q)=0
 
-* bench clock, 400 MHz, first edge at E0 of access 0, as in the access bench
-Vclk   clk_s     0 PULSE(0 {vdd} 2n 50p 50p 1.2n 2.5n)
+* 100 MHz, high phase first
+Vclk   clk_s     0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
 Rclk   clk_s     clk      100
 Vrst   rst_s     0 PWL(0 0 1n 0 1.1n {vdd})
 Rrst   rst_s     rst_n    100
 
-* flip-flop inputs, 1.25 ns ahead of the edge that takes them
-* wlen: E0 to E1 on a read, E0 to E2 on a write
-Vwlen  wlen_src  0 PWL(0 0
-+ 0.75n 0 0.83n {vdd} 5.75n {vdd} 5.83n 0         10.75n 0 10.83n {vdd} 15.75n {vdd} 15.83n 0
-+ 20.75n 0 20.83n {vdd} 23.25n {vdd} 23.33n 0     30.75n 0 30.83n {vdd} 33.25n {vdd} 33.33n 0
-+ 40.75n 0 40.83n {vdd} 43.25n {vdd} 43.33n 0     50.75n 0 50.83n {vdd} 55.75n {vdd} 55.83n 0
-+ 60.75n 0 60.83n {vdd} 65.75n {vdd} 65.83n 0     70.75n 0 70.83n {vdd} 73.25n {vdd} 73.33n 0
-+ 80.75n 0 80.83n {vdd} 83.25n {vdd} 83.33n 0     90.75n 0 90.83n {vdd} 93.25n {vdd} 93.33n 0
-+ 100.75n 0 100.83n {vdd} 103.25n {vdd} 103.33n 0 110.75n 0 110.83n {vdd} 115.75n {vdd} 115.83n 0
-+ 120.75n 0 120.83n {vdd} 123.25n {vdd} 123.33n 0)
-* sae: E1 to E3 of each read
-Vsae   sae_src   0 PWL(0 0
-+ 23.25n 0 23.33n {vdd} 28.25n {vdd} 28.33n 0     33.25n 0 33.33n {vdd} 38.25n {vdd} 38.33n 0
-+ 43.25n 0 43.33n {vdd} 48.25n {vdd} 48.33n 0     73.25n 0 73.33n {vdd} 78.25n {vdd} 78.33n 0
-+ 83.25n 0 83.33n {vdd} 88.25n {vdd} 88.33n 0     93.25n 0 93.33n {vdd} 98.25n {vdd} 98.33n 0
-+ 103.25n 0 103.33n {vdd} 108.25n {vdd} 108.33n 0 123.25n 0 123.33n {vdd} 128.25n {vdd} 128.33n 0)
-
-* address, one level on all four bits (row 15 or row 0), changed after the
-* previous wordline has closed
+* flip-flop inputs, changed 6 ns after an edge for the next one
+* act_p toggles on every access
+Vact   act_src   0 PULSE({vdd} 0 8n 80p 80p 9.92n 20n)
+Vwe    we_src    0 PWL(0 {vdd}
++ 18n {vdd} 18.08n 0  48n 0 48.08n {vdd}  68n {vdd} 68.08n 0  108n 0 108.08n {vdd}
++ 118n {vdd} 118.08n 0  128n 0 128.08n {vdd}  138n {vdd} 138.08n 0  148n 0 148.08n {vdd}
++ 158n {vdd} 158.08n 0  168n 0 168.08n {vdd}  178n {vdd} 178.08n 0)
+* address, one level on all four bits (row 15 or row 0)
 Vaddr  addr_src  0 PWL(0 {vdd}
-+ 10.75n {vdd} 10.83n 0  20.75n 0 20.83n {vdd}  30.75n {vdd} 30.83n 0  40.75n 0 40.83n {vdd}
-+ 60.75n {vdd} 60.83n 0  70.75n 0 70.83n {vdd}  90.75n {vdd} 90.83n 0  100.75n 0 100.83n {vdd})
-
-* precharge off for E0 to E3 of every access
-Vpre   pre_src   0 PULSE(0 {vdd} 2n 80p 80p 7.42n 10n)
-
-* write enable, E0 to E2 of each write, after the data
-Vwden  wden_src  0 PWL(0 0
-+ 2.1n 0 2.18n {vdd} 7n {vdd} 7.08n 0      12.1n 0 12.18n {vdd} 17n {vdd} 17.08n 0
-+ 52.1n 0 52.18n {vdd} 57n {vdd} 57.08n 0  62.1n 0 62.18n {vdd} 67n {vdd} 67.08n 0
-+ 112.1n 0 112.18n {vdd} 117n {vdd} 117.08n 0)
-
-* data, changed at E0 of a write
-Vd     d_src     0 PWL(0 0 12n 0 12.08n {vdd} 62n {vdd} 62.08n 0)
-Vdb    db_src    0 PWL(0 {vdd} 12n {vdd} 12.08n 0 62n 0 62.08n {vdd})
++ 8n {vdd} 8.08n 0  18n 0 18.08n {vdd}  28n {vdd} 28.08n 0  38n 0 38.08n {vdd}
++ 58n {vdd} 58.08n 0  68n 0 68.08n {vdd}  88n {vdd} 88.08n 0  98n 0 98.08n {vdd})
+Vdin   din_src   0 PWL(0 0
++ 8n 0 8.08n {vdd}  58n {vdd} 58.08n 0  128n 0 128.08n {vdd}  148n {vdd} 148.08n 0
++ 168n 0 168.08n {vdd})
 
 * ---------------------------------------------------------------- controller
-* the controller's wlen and sae flip-flops: wlen behind a kit clock gate
-* that never closes, sae on the clock pin
-Xgate  clk VDD VSS VSS VDD VDD enable_clk sky130_fd_sc_hd__dlclkp_1
-Xfwlen enable_clk wlen_src rst_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__dfrtp_1
-Xfsae  clk sae_src rst_n VSS VSS VDD VDD SAEQ sky130_fd_sc_hd__dfrtp_1
+* ACT high from the rising edge's flip-flop to the falling edge's
+Xfactp clk   act_src  rst_n VSS VSS VDD VDD act_p sky130_fd_sc_hd__dfrtp_1
+Xfactn clk   act_p    rst_n VSS VSS VDD VDD act_n sky130_fd_sc_hd__dfrtn_1
+Xact   act_p act_n    VSS VSS VDD VDD ACT         sky130_fd_sc_hd__xor2_1
+Xfwr   clk   we_src   rst_n VSS VSS VDD VDD WR    sky130_fd_sc_hd__dfrtp_1
+Xfa0   clk   addr_src rst_n VSS VSS VDD VDD a_q0  sky130_fd_sc_hd__dfrtp_1
+Xfa1   clk   addr_src rst_n VSS VSS VDD VDD a_q1  sky130_fd_sc_hd__dfrtp_1
+Xfa2   clk   addr_src rst_n VSS VSS VDD VDD a_q2  sky130_fd_sc_hd__dfrtp_1
+Xfa3   clk   addr_src rst_n VSS VSS VDD VDD a_q3  sky130_fd_sc_hd__dfrtp_1
+Xfd    clk   din_src  rst_n VSS VSS VDD VDD d_q   sky130_fd_sc_hd__dfrtp_1
 
 * ---------------------------------------------------------------- core paths
-* as in holsram16_core: wlen through the delay cells and the decoder, sae
-* through its buffer
-Xwlen_g WLEN    VSS VSS VDD VDD wlen_g  sky130_fd_sc_hd__clkdlybuf4s50_1
-Xwlen_d wlen_g  VSS VSS VDD VDD wlen_d  sky130_fd_sc_hd__dlymetal6s2s_1
-Xwlen   wlen_d  VSS VSS VDD VDD wlen_i  sky130_fd_sc_hd__buf_2
-Xsae    SAEQ    VSS VSS VDD VDD SAE     sky130_fd_sc_hd__buf_12
+* as in holsram16_core: address and data buffers, sequencing, decoder
+Xa0    a_q0 VSS VSS VDD VDD a0 sky130_fd_sc_hd__buf_2
+Xa1    a_q1 VSS VSS VDD VDD a1 sky130_fd_sc_hd__buf_2
+Xa2    a_q2 VSS VSS VDD VDD a2 sky130_fd_sc_hd__buf_2
+Xa3    a_q3 VSS VSS VDD VDD a3 sky130_fd_sc_hd__buf_2
+Xd     d_q  VSS VSS VDD VDD D  sky130_fd_sc_hd__buf_2
+Xdb    D    VSS VSS VDD VDD DB sky130_fd_sc_hd__inv_2
 
-* address buffers
-Raddr  addr_src  addr_in  1k
-Xa0    addr_in VSS VSS VDD VDD a0 sky130_fd_sc_hd__buf_2
-Xa1    addr_in VSS VSS VDD VDD a1 sky130_fd_sc_hd__buf_2
-Xa2    addr_in VSS VSS VDD VDD a2 sky130_fd_sc_hd__buf_2
-Xa3    addr_in VSS VSS VDD VDD a3 sky130_fd_sc_hd__buf_2
+Xseq   clk ACT WR SAE RWL wlen_i PRE_B WDEN WR_I VDD VSS holsram16_seq
 
-* decoder of the core, all 16 drivers
 Xpre_low  a0 a1 wlen_i pl0 pl1 pl2 pl3 VDD VSS holsram16_predec
 Xpre_high a2 a3 wlen_i ph0 ph1 ph2 ph3 VDD VSS holsram16_predec
 Xwl0   pl0 ph0 WL0  VDD VSS holsram16_wldrv
@@ -119,42 +105,42 @@ Xwl13  pl1 ph3 WL13 VDD VSS holsram16_wldrv
 Xwl14  pl2 ph3 WL14 VDD VSS holsram16_wldrv
 Xwl15  pl3 ph3 WL15 VDD VSS holsram16_wldrv
 
-* other controls through kit buffers
-Rpre   pre_src   pre_in   1k
-Rwden  wden_src  wden_in  1k
-Rd     d_src     d_in     1k
-Rdb    db_src    db_in    1k
-Xbpre  pre_in  VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_2
-Xbwden wden_in VSS VSS VDD VDD WDEN  sky130_fd_sc_hd__buf_2
-Xbd    d_in    VSS VSS VDD VDD D     sky130_fd_sc_hd__buf_2
-Xbdb   db_in   VSS VSS VDD VDD DB    sky130_fd_sc_hd__buf_2
-
-* ---------------------------------------------------------------- column
+* ---------------------------------------------------------------- column and replica
 Xdut WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_B D DB WDEN SAE DOUT BL BLB VDD VSS holsram16_column
+Xrep RWL PRE_B WR_I SAE RBL VDD VSS holsram16_replica
 
 * ---------------------------------------------------------------- the other 15 columns
 * Rows 0 and 15, the rows read: each cell's two access gates, one on a node
 * held at 0 by its pull-down, the other on a node at 1, bitlines
 * precharged. Sizes as in holsram16_half, the 15 cells as fingers.
-XMon0   VDD WL0  q0  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
-XMpd0   q0  VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15
-XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
-XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
-XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15
-XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15
-* SAE pins of 15 sense amplifiers, sizes as in holsram16_senseamp:
-* isolation pair, tail, and the set and reset gating
-XMsiso  VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=30
-XMstail VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=15
-XMsgp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=30
-XMsgn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=25.2 L=0.15 nf=30
+XMon0   VDD WL0  q0  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMpd0   q0  VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+* SAE pins of 15 sense amplifiers: the local buffer's inverter and NAND input
+XMsbp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMsbn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMsfp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMsfn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=18.9 L=0.15 nf=15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+* PRE_B pins of 15 precharges and WDEN pins of 15 write drivers
+XMpp    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=30 ad=8.7   as=8.7   pd=60.58 ps=60.58
+XMpe    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=7.5  L=0.15 nf=15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMwe    VSS WDEN  VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=30 ad=17.4  as=17.4  pd=120.58 ps=120.58
 
-* wire of the other 15 columns, as extracted from the drawn one: 1.7 fF a
-* column on each wordline and 7.4 fF on SAE; the drawn column's own wire
-* comes from its extraction. wire scales them in the crossing runs.
+* wire of the other 15 columns: 1.7 fF a column on each wordline as
+* extracted from the drawn one, 2.7 fF a column on SAE, PRE_B and WDEN;
+* the replica wordline runs over 16 columns, and the replica bitline takes
+* the schematic columns' 8.7 fF. The drawn column's own wire comes from its
+* extraction. wire scales them in the crossing runs.
 .param wire = 1
-Csae   SAE   VSS  {wire*111e-15}
+Csae   SAE   VSS  {wire*40.5e-15}
+Cpre   PRE_B VSS  {wire*40.5e-15}
+Cwden  WDEN  VSS  {wire*40.5e-15}
+Crwl   RWL   VSS  {wire*27.2e-15}
+Crbl   RBL   VSS  {wire*8.7e-15}
 Cwl0   WL0   VSS  {wire*25.5e-15}
 Cwl1   WL1   VSS  {wire*25.5e-15}
 Cwl2   WL2   VSS  {wire*25.5e-15}
@@ -176,15 +162,80 @@ Cwl15  WL15  VSS  {wire*25.5e-15}
 Xload  VSS DOUT VSS VSS VDD VDD qload sky130_fd_sc_hd__dfxtp_1
 Cdout  DOUT  VSS  10f
 
+* ---------------------------------------------------------------- small-split aim
+* In reads 14, 16 and 18 a kit flip-flop turns on an NMOS that pulls the
+* replica bitline down, so that the trip gate, the sae driver and the local
+* buffers fire sae early with their own edges. The analysis sets each clock
+* edge; the flip-flop is cleared 4.5 ns after the access edge, before
+* precharge. Its drain adds about 0.5 fF to RBL in every read.
+Vaim14 aim_a     0     PULSE(0 0 1u 50p 50p 1n 1u)
+Vaim16 aim_b     aim_a PULSE(0 0 1u 50p 50p 1n 1u)
+Vaim18 aim_s     aim_b PULSE(0 0 1u 50p 50p 1n 1u)
+Raim   aim_s     aim_clk  100
+Vaimr  aimr_s    0 PWL(0 0 1n 0 1.1n {vdd}
++ 146.5n {vdd} 146.58n 0 146.9n 0 146.98n {vdd}  166.5n {vdd} 166.58n 0 166.9n 0 166.98n {vdd}
++ 186.5n {vdd} 186.58n 0 186.9n 0 186.98n {vdd})
+Raimr  aimr_s    aim_rst  100
+Xfaim  aim_clk VDD aim_rst VSS VSS VDD VDD aim_q sky130_fd_sc_hd__dfrtp_1
+XMaim  RBL aim_q VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---------------------------------------------------------------- analysis
 .control
-save v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(xdut.xcol.xsa.q)
-tran 20p 132.01n 0 20p
+save v(clk) v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(rwl) v(rbl) v(act_p) v(aim_clk) v(xrep.trip) v(xdut.xcol.xsa.q)
+
+* Reads 14, 16 and 18 aim sae at the split target. The split reaches a
+* given size at the same time after the edge in every read of the same
+* row and value that starts on the same edge of act_p (ACT rises through
+* the other input of its XOR on odd accesses, about 50 ps later at
+* ss_cold), so reads 8 (a 1) and 12 (a 0) give the times. Read 14 is a
+* first aim, from the delay of the trip gate and driver and the
+* flip-flop's clock-to-output in read 12; it measures the delay from the
+* aim edge to sae 50 %, with which reads 16 and 18 are aimed.
+stop when time > 141.5n
+tran 20p 189n 0 20p
 
 * The dout latch's nodeset stands alone on its line, where a name that
 * the netlist lacks only warns; reading the saved node errors instead.
 let latch_start = v(xdut.xcol.xsa.q)[0]
 
+* the split, taken again after each resume
+let parting = abs(v(bl) - v(blb))
+meas tran parted8  when parting=$&target rise=1 td=82n
+meas tran parted12 when parting=$&target rise=1 td=122n
+meas tran inverted12 when v(xrep.trip)=$&half rise=1 td=122n
+meas tran fired12  when v(sae)=$&half rise=1 td=122n
+meas tran edge12   when v(clk)=$&half rise=1 td=121.5n
+meas tran toggled12 when v(act_p)=$&half cross=1 td=$&edge12
+let lead1 = parted8 - 82n
+let lead0 = parted12 - 122n
+let aim_delay = fired12 - inverted12 + toggled12 - edge12 + 60p
+let aim14 = 142n + lead1 - aim_delay - 25p
+if aim14 lt 142n
+  echo "column bench: read 14 cannot be aimed before its edge"
+  quit 1
+end
+alter @vaim14[pulse] = [ 0 $&supply $&aim14 50p 50p 1n 1u ]
+delete all
+stop when time > 151.5n
+resume
+
+let parting = abs(v(bl) - v(blb))
+meas tran aimed14 when v(aim_clk)=$&half rise=1 td=141.5n
+meas tran fired14 when v(sae)=$&half rise=1 td=142n
+let aim_delay = fired14 - aimed14
+let aim16 = 162n + lead0 - aim_delay - 25p
+let aim18 = 182n + lead1 - aim_delay - 25p
+if aim16 lt 162n
+  echo "column bench: read 16 cannot be aimed before its edge"
+  quit 1
+end
+alter @vaim16[pulse] = [ 0 $&supply $&aim16 50p 50p 1n 1u ]
+alter @vaim18[pulse] = [ 0 $&supply $&aim18 50p 50p 1n 1u ]
+delete all
+resume
+let parting = abs(v(bl) - v(blb))
+
+* ---------------------------------------------------------------- present reads
 * reads: access, row and DOUT expected
 compose reads    values 2  3 4  7  8  9 10 12
 compose rows     values 15 0 15 15 15 0 15 15
@@ -192,12 +243,13 @@ compose expected values 0  1 0  1  1  0 1  0
 
 let read_errors = 0
 let split = supply
+let split_far = supply
 let split_300ps = supply
 let develop = 0
-let window = 1
+let wl_sae = 0
 let t_sense = 0
+let clk_dout = 0
 let before = 0
-let parting = abs(v(bl) - v(blb))
 let i = 0
 while i lt 8
   let k = reads[i]
@@ -205,7 +257,7 @@ while i lt 8
   let bit = expected[i]
   let start = 2n + k*10n
 
-  * DOUT at the end of the read
+  * DOUT at the end of the cycle
   let sample = start + 9.9n
   meas tran level find v(dout) at=$&sample
   let seen = level gt half
@@ -214,6 +266,7 @@ while i lt 8
   end
 
   * wordline 50 %, sae 50 %, and the split at each
+  meas tran edge when v(clk)=$&half rise=1 td=$&start
   meas tran opening when v(wl$&row)=$&half rise=1 td=$&start
   meas tran firing when v(sae)=$&half rise=1 td=$&start
   meas tran parted when parting=0.1 rise=1 td=$&start
@@ -223,31 +276,104 @@ while i lt 8
   let this = parted - opening
   let develop = this gt develop ? this : develop
   let this = firing - opening
-  let window = this lt window ? this : window
+  let wl_sae = this gt wl_sae ? this : wl_sae
   let split = fired lt split ? fired : split
+  if row eq 15
+    let split_far = fired lt split_far ? fired : split_far
+  end
   let split_300ps = early lt split_300ps ? early : split_300ps
 
-  * sae 50 % to DOUT 50 % where DOUT moves
+  * sae 50 % to DOUT 50 %, and clk 50 % to DOUT 50 %, where DOUT moves
   if bit ne before
     meas tran settled when v(dout)=$&half cross=1 td=$&firing
     let this = settled - firing
     let t_sense = this gt t_sense ? this : t_sense
+    let this = settled - edge
+    let clk_dout = this gt clk_dout ? this : clk_dout
   end
   let before = bit
   let i = i + 1
 end
 let bl_split_mv = split*1000
+let split_at_sae_mv = split_far*1000
 let split_300ps_mv = split_300ps*1000
 let t_develop_ns = develop*1e9
-let t_window_ns = window*1e9
+let t_wl_sae_ns = wl_sae*1e9
 let t_sense_ns = t_sense*1e9
+let t_clk_dout_ns = clk_dout*1e9
+
+* replica: RBL where the trip inverter crosses 50 %, read 12
+meas tran trip_level find v(rbl) at=$&inverted12
+let trip_v = trip_level
 
 * DOUT through the writes of the opposite value, to the next sae
-meas tran held5 max v(dout) from=52n to=74.4n
-meas tran held11 min v(dout) from=112n to=124.4n
+meas tran fired7 when v(sae)=$&half rise=1 td=72n
+let hold_end = fired7 - 0.1n
+meas tran held5 max v(dout) from=52n to=$&hold_end
+let hold_end = fired12 - 0.1n
+meas tran held11 min v(dout) from=112n to=$&hold_end
 let hold_errors = (held5 gt half) + (held11 lt half)
 
-print read_errors hold_errors bl_split_mv split_300ps_mv t_develop_ns t_window_ns t_sense_ns
+* no sae in a write
+compose writes values 0 1 5 6 11 13 15 17
+let write_sae_errors = 0
+let i = 0
+while i lt 8
+  let from = 2n + writes[i]*10n
+  let to = from + 9.5n
+  meas tran peak max v(sae) from=$&from to=$&to
+  if peak gt half
+    let write_sae_errors = write_sae_errors + 1
+  end
+  let i = i + 1
+end
+
+* ---------------------------------------------------------------- small-split reads
+* read 14 is the first aim; reads 16 (a 0 after 1) and 18 (a 1 after 0)
+* are held to the target at the nominal sample
+compose small     values 14 16 18
+compose small_bit values 1  0  1
+let small_split_errors = 0
+let aim_first_mv = 0
+let small_split = 0
+let miss = 0
+let i = 0
+while i lt 3
+  let k = small[i]
+  let bit = small_bit[i]
+  let start = 2n + k*10n
+  meas tran firing when v(sae)=$&half rise=1 td=$&start
+  meas tran fired find parting at=$&firing
+  let sample = start + 6.5n
+  meas tran level find v(dout) at=$&sample
+  let seen = level gt half
+  if seen ne bit
+    let small_split_errors = small_split_errors + 1
+  end
+  let this = abs(fired - target)
+  if i gt 0
+    if this ge miss
+      let miss = this
+      let small_split = fired
+    end
+  else
+    let aim_first_mv = fired*1000
+  end
+  let i = i + 1
+end
+let small_split_mv = small_split*1000
+let small_split_miss_mv = miss*1000
+* Under mismatch the landing is printed, not held: the amplifier must read
+* whatever split the sample gives.
+if mismatch eq 0
+  if miss gt 0.01
+    echo "column bench: the small-split reads landed more than 10 mV from the target"
+  end
+end
+
+print read_errors hold_errors write_sae_errors bl_split_mv split_at_sae_mv split_300ps_mv
+print t_develop_ns t_wl_sae_ns t_sense_ns t_clk_dout_ns trip_v
+print small_split_errors small_split_mv small_split_miss_mv aim_first_mv
 
 * run statistics for the bench time table
 rusage all
