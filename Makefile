@@ -13,7 +13,7 @@ JOBS     ?= $(shell n=$$(nproc); \
               m=$$(awk '/MemAvailable/ { print int($$2 / 3300000) }' /proc/meminfo); \
               [ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all setup generated layout test unit signoff pattern model-table model-offgrid crossings senseamp sense-min-split plots clean
+.PHONY: all setup generated layout test unit signoff pattern model-table model-offgrid crossings senseamp sense-min-split replica-1v5 plots clean
 
 all: setup generated ctrl-spice ctrl-cosim layout
 
@@ -121,6 +121,48 @@ build/crossings/%.log:
 	mkdir -p build/crossings
 	signoff sim $(CONFIG) $(word 2,$(subst ., ,$*)) $(crossing_$(word 1,$(subst ., ,$*))) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1 || true
+
+# ---------------------------------------------------------------- small splits
+# The smallest split that the far cell reads right at the nominal sample,
+# outside CI: the column bench's small-split reads with split_target
+# halved from 100 mV until a read is wrong, at ss_cold, fs_cold and sf_hot.
+# SENSE_MIN_SPLIT_FLAGS = --schematic runs the schematic column.
+# doc/notes/sense_min_split.md records the figures.
+SENSE_MIN_SPLIT_CORNERS := ss_cold fs_cold sf_hot
+SENSE_MIN_SPLIT_TARGETS := 0.1 0.05 0.025 0.0125 0.00625 0.003125 0.0015625
+SENSE_MIN_SPLIT_FLAGS   ?=
+
+sense-min-split: all
+	rm -rf build/sense-min-split
+	$(MAKE) -j $(JOBS) $(foreach corner,$(SENSE_MIN_SPLIT_CORNERS),build/sense-min-split/$(corner).txt)
+	cat $(foreach corner,$(SENSE_MIN_SPLIT_CORNERS),build/sense-min-split/$(corner).txt)
+
+build/sense-min-split/%.txt:
+	mkdir -p build/sense-min-split
+	@: > $@.part; \
+	for target in $(SENSE_MIN_SPLIT_TARGETS); do \
+	  run=build/sense-min-split/$*_$$target; \
+	  signoff sim $(CONFIG) column --corner $* --samples 0 $(SENSE_MIN_SPLIT_FLAGS) \
+	    --at split_target=$$target --out $$run > $$run.log 2>&1; \
+	  log=$$run/spec/column/$*/run.log; \
+	  errors=$$(awk '$$1 == "small_split_errors" { print $$3 + 0 }' $$log); \
+	  split=$$(awk '$$1 == "small_split_mv" { print $$3 + 0 }' $$log); \
+	  if [ -z "$$errors" ] || [ -z "$$split" ]; then \
+	    echo "$* target $$target: no figures (see $$run.log)" >> $@.part; break; \
+	  fi; \
+	  echo "$* target $$target: small_split_errors $$errors small_split_mv $$split" >> $@.part; \
+	  [ "$$errors" = 0 ] || break; \
+	done; \
+	mv $@.part $@
+
+# The replica-timed split with mismatch at the 1.5 V points, outside CI:
+# 30 samples at tt and ss_cold, 1.5 V, 0 and 70 C.
+# doc/notes/replica_split.md records the figures.
+replica-1v5: all
+	mkdir -p build
+	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) column --corner tt,ss_cold \
+	  --at vdd=1.5 --at temp=0,70 --samples 30 $(SENSE_MIN_SPLIT_FLAGS) \
+	  --out build/replica-1v5 | tee build/replica-1v5.log
 
 # ---------------------------------------------------------------- plots
 # PNGs of the datasheet: the drawn column from its GDS, and the read
