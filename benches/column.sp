@@ -113,22 +113,23 @@ Xrep RWL PRE_B WR_I SAE RBL VDD VSS holsram16_replica
 * ---------------------------------------------------------------- the other 15 columns
 * Rows 0 and 15, the rows read: each cell's two access gates, one on a node
 * held at 0 by its pull-down, the other on a node at 1, bitlines
-* precharged. Sizes as in holsram16_half, the 15 cells as fingers.
-XMon0   VDD WL0  q0  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-XMpd0   q0  VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+* precharged. Sizes as in holsram16_half, the 15 cells of each kind as one
+* device of the same width: 0.42 um fingers fail ngspice's model check.
+XMon0   VDD WL0  q0  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMpd0   q0  VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMoff0  VDD WL0  VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMon15  VDD WL15 q15 VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMpd15  q15 VDD  VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMoff15 VDD WL15 VDD VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
 * SAE pins of 15 sense amplifiers: the local buffer's inverter and NAND input
-XMsbp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=6.3  L=0.15 nf=15 ad=1.827 as=1.827 pd=13.18 ps=13.18
-XMsbn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-XMsfp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-XMsfn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=18.9 L=0.15 nf=15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+XMsbp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMsbn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMsfp   VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMsfn   VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=18.9 L=0.15 nf=3 ad=5.481 as=5.481 pd=38.38 ps=38.38
 * PRE_B pins of 15 precharges and WDEN pins of 15 write drivers
-XMpp    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=30 ad=8.7   as=8.7   pd=60.58 ps=60.58
-XMpe    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=7.5  L=0.15 nf=15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMwe    VSS WDEN  VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=30 ad=17.4  as=17.4  pd=120.58 ps=120.58
+XMpp    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30.0 L=0.15 nf=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMpe    VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=7.5  L=0.15 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMwe    VSS WDEN  VSS VSS sky130_fd_pr__nfet_01v8 W=60.0 L=0.15 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * wire of the other 15 columns: 1.7 fF a column on each wordline as
 * extracted from the drawn one, 2.7 fF a column on SAE, PRE_B and WDEN;

@@ -38,10 +38,12 @@ Xd14  q14 VDD RBL VSS VDD VSS holsram16_half
 Xd15  q15 VDD RBL VSS VDD VSS holsram16_half
 
 * row load: 16 columns of cells, bitlines at VDD
-* one access gate of each cell on a node held low, the other on a node at 1
-XMrow0  VDD RWL rowq VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XMrowpd rowq VDD VSS VSS sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=16 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-XMrow1  VDD RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=16 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+* one access gate of each cell on a node held low, the other on a node at
+* 1; the 16 gates of each kind as one device of the same width (a 0.42 um
+* finger, as nf=16, fails ngspice's model check with the kit's models)
+XMrow0  VDD  RWL rowq VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMrowpd rowq VDD VSS  VSS sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=2 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMrow1  VDD  RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * trip gate: RBL's inverter, then NAND with not-WR_I, so that no write fires
 * sae. A NOR2 of RBL and WR_I, the same logic, was slower: its series
@@ -62,6 +64,6 @@ XMgn2   gn    WRB  VSS  VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308
 * sae driver, fan-out about 4: 16 local sae buffers (an inverter and a NAND
 * input, about 4 fF each), 2.7 fF of wire a column and the sequencer's
 * inverter, about 110 fF
-XMdp    SAE   SAEB VDD  VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=4 ad=3.654 as=3.654 pd=25.78 ps=25.78
-XMdn    SAE   SAEB VSS  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=2 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XMdp    SAE   SAEB VDD  VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMdn    SAE   SAEB VSS  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
 .ends holsram16_replica
