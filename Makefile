@@ -144,9 +144,9 @@ build/sense-min-split/%.txt:
 	  run=build/sense-min-split/$*_$$target; \
 	  signoff sim $(CONFIG) column --corner $* --samples 0 $(SENSE_MIN_SPLIT_FLAGS) \
 	    --at split_target=$$target --out $$run > $$run.log 2>&1; \
-	  log=$$run/spec/column/$*/run.log; \
-	  errors=$$(awk '$$1 == "small_split_errors" { print $$3 + 0 }' $$log); \
-	  split=$$(awk '$$1 == "small_split_mv" { print $$3 + 0 }' $$log); \
+	  log=$$(ls $$run/spec/column/*/run.log 2> /dev/null | head -n 1); \
+	  errors=$$(awk '$$1 == "small_split_errors" { print $$3 + 0 }' $$log /dev/null); \
+	  split=$$(awk '$$1 == "small_split_mv" { print $$3 + 0 }' $$log /dev/null); \
 	  if [ -z "$$errors" ] || [ -z "$$split" ]; then \
 	    echo "$* target $$target: no figures (see $$run.log)" >> $@.part; break; \
 	  fi; \

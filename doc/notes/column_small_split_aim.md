@@ -1,41 +1,45 @@
 # Column bench: aiming sae at a 100 mV split
 
-## Status: held back from the product
+## Replica-timed bench
 
-The amplifier and bench described here were built and measured, and then
-held back: with the drawn column extracted for this amplifier, the power
-bench at tt gave 1.136 mW (controller 0.508, core 0.628) without the
-amplifier's wire loads on the fifteen schematic columns and 1.249 mW
-(core 0.740) with them, against the specification's 1 mW; the same bench
-on the earlier amplifier, core and layout with the same controller gave
-1.020 mW (core 0.511). The product keeps the earlier amplifier, whose
-latch is now drawn mirrored (latch_offset.md), so a small split still reads
-wrong and the reads rest on a full bitline swing. The netlist and the
-column bench of this note are not in the tree; the sizes are given below.
-The self-timed read, which ends the bitline swing at sae, is where the
-power for this amplifier can come from.
+The amplifier with the local sae buffer is back in the product with the
+self-timed read, and the column bench reads the far cell at a small split
+again. sae now comes from the replica (replica_split.md), so the aim
+acts on the replica bitline: in reads 14 (a 1 after 0), 16 (a 0 after 1)
+and 18 (a 1 after 0), each after a write of the opposite value, a kit
+flip-flop (dfrtp_1) turns on a 1 um NMOS from RBL to VSS. RBL then falls
+through the replica's trip inverter early, and the NAND, the SAE driver
+and each amplifier's local buffer fire with their own edges. The
+flip-flop's clock is a bench source whose edge the control block sets;
+the flip-flop is cleared 4.5 ns after the access edge, before precharge.
+Nothing in the bench watches the bitlines.
 
-## Design
+The landing point is sae 50 % at column 15, where split_at_sae_mv is
+taken. The bench stops after read 13 and aims read 14 from read 8 (row 15,
+a 1): sae 50 % where read 8's split reached split_target, less an
+estimate of the delay from the aim edge to sae 50 % (the act_p
+flip-flop's clock-to-output, the NAND and driver delay of read 12, and 60
+ps for the NMOS and the inverter). It stops again after read 14, measures
+that delay, and aims read 16 from read 12 (a 0) and read 18 from read 8.
 
-After its present reads the column bench reads the far cell (row 15)
-three more times with sae at a small split: read 14 (1 after 0), read 16
-(0 after 1) and read 18 (1 after 0), with a write of the opposite value
-before each. The moment that sae fires is ISO, the amplifier's isolation
-phase, at 50 %: the latch samples there. The sae flip-flop has a clock of
-its own, clk less the E0 pulse of each small-split read and with its E1
-edge moved earlier; a PWL source in series with the clock pulse carries the
-difference, and the control block sets it. Nothing in the circuit watches
-the bitlines.
+The reference reads start on the same edge of act_p as the aimed ones
+(even accesses). ACT rises through the other input of its XOR on odd
+accesses, and there the wordline opened about 50 ps later at ss_cold: a
+first schedule that aimed read 17 (odd) from read 12 (even) landed at
+49 mV.
 
-The split reaches a given size at the same time after E0 in every read of
-the same row and datum, so the present reads give the time: the run stops
-after them (stop, alter, resume), and read 14 is aimed from read 8 (row
-15, a 1): ISO where read 8's split reached the target, less read 8's delay
-from the sae clock edge to ISO. The run stops again after read 14, and
-reads 16 and 18 are aimed from read 12 and read 8 with two corrections
-measured on read 14.
+The landing at the nominal sample, schematic column, commit FILL:
 
-## First aim, and why it lands high
+FILL_AIM
+
+Under mismatch the landing is printed (small_split_mv, the landing of
+reads 16 and 18 farthest from the target) and not held, since the
+amplifier must read whatever split the sample gives; at the nominal sample
+small_split_miss_mv is held to 10 mV by the row small_split_aim.
+
+## Earlier bench (amplifier held back)
+
+### First aim, and why it lands high
 
 Aimed only from the present reads, the split at ISO 50 % came out at 183
 and 185 mV at ss_cold on the schematic column (4 um isolation), and at 139
@@ -50,7 +54,7 @@ and 146 mV with 1 um isolation. Two effects add up:
   split at ISO 50 % includes some tens of mV that the present reads never
   show.
 
-## Fix
+### Fix
 
 Read 14 is a first aim. The run measures its delay from the clock edge to
 ISO, and how much earlier its landed split appeared than in read 8 (the
@@ -75,7 +79,7 @@ lands more than 10 mV from split_target. Under mismatch the landing is
 printed (split_at_sae_mv, the smallest over reads 14, 16 and 18) and not
 held, since the amplifier must read whatever split the sample gives.
 
-## Cost
+### Cost
 
 The small-split reads add 55 ns to the 132 ns run. At ss_cold on the
 extracted column, each run side by side with the bench before the change,
