@@ -276,10 +276,10 @@ while i lt 8
   meas tran fired find parting at=$&firing
   let this = parted - opening
   let develop = this gt develop ? this : develop
-  let this = firing - opening
-  let wl_sae = this gt wl_sae ? this : wl_sae
   let split = fired lt split ? fired : split
   if row eq 15
+    let this = firing - opening
+    let wl_sae = this gt wl_sae ? this : wl_sae
     let split_far = fired lt split_far ? fired : split_far
   end
   let split_300ps = early lt split_300ps ? early : split_300ps
