@@ -28,9 +28,23 @@ accesses, and there the wordline opened about 50 ps later at ss_cold: a
 first schedule that aimed read 17 (odd) from read 12 (even) landed at
 49 mV.
 
-The landing at the nominal sample, schematic column, commit FILL:
+The landing at the nominal sample, schematic column (`signoff sim -j 2
+signoff/holsram16.toml column --corner tt,ss_cold,ff_hot,sf_hot,fs_cold
+--samples 0 --schematic`, commit 2fc76dd): the split at sae 50 % of read
+14 (first aim) and of the read of 16 and 18 that landed farther from 100
+mV.
 
-FILL_AIM
+| corner | read 14 (mV) | reads 16 and 18, farther (mV) |
+|---|---|---|
+| tt | 106.8 | 102.2 |
+| ss_cold | 154.7 | 100.7 |
+| ff_hot | 58.7 | 100.1 |
+| sf_hot | 121.1 | 99.8 |
+| fs_cold | 143.1 | 101.7 |
+
+The three reads and the two writes before reads 16 and 18 take the bench
+from 132 to 189 ns; a run took 59 to 66 s of ngspice analysis at the
+nominal sample, about 9,900 time points.
 
 Under mismatch the landing is printed (small_split_mv, the landing of
 reads 16 and 18 farthest from the target) and not held, since the

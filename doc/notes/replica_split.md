@@ -45,18 +45,50 @@ Column bench on the schematic column (the extracted column's node names
 do not match the schematic while its layout is being redrawn, so the
 bench's start state cannot be applied to it),
 `signoff sim -j 1 --out /tmp/replica/RUN signoff/holsram16.toml column
---corner C --samples 0 --schematic`, commit FILL.
+--corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 --schematic`,
+commit 2fc76dd. The table gives the far cell's split at sae 50 % (the
+smallest over the reads of row 15), wordline 15 at 50 % to sae 50 %, and
+clk 50 % to DOUT 50 % (the bench's clock reaches the controller's
+flip-flops directly, with no clock tree).
 
-FILL_NOMINAL
+| corner | split_at_sae_mv | split_300ps_mv | t_develop_ns | t_wl_sae_ns | t_sense_ns | t_clk_dout_ns | ngspice analysis (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1178 | 1208 | 0.061 | 0.296 | 0.381 | 1.631 | 66.4 |
+| ss_cold | 1431 | 439 | 0.151 | 0.499 | 0.572 | 2.584 | 58.9 |
+| ff_hot | 1006 | 1980 | 0.023 | 0.209 | 0.296 | 1.243 | 60.4 |
+| sf_hot | 1084 | 902 | 0.057 | 0.331 | 0.461 | 1.961 | 66.5 |
+| fs_cold | 1164 | 553 | 0.133 | 0.413 | 0.459 | 2.007 | 65.1 |
+
+read_errors, hold_errors and write_sae_errors are 0 at every corner. The
+split is large because the schematic column's bitline is light: at
+ss_cold it parts by 100 mV 0.151 ns after the wordline's 50 % point, and
+the replica's inverter, NAND and driver take about 0.18 ns after RBL has
+fallen. The read stays well inside the access budget (2.58 ns clk to
+DOUT at ss_cold against about 3.3 to 3.5 ns).
 
 ## Mismatch
 
 `signoff sim -j 2 --out /tmp/replica/mc30 signoff/holsram16.toml column
---corner ss_cold,fs_cold,sf_hot --samples 30 --schematic`, commit FILL.
+--corner ss_cold,fs_cold,sf_hot --samples 30 --schematic`, commit bced905
+(t_wl_sae_ns then took row 0's reads too), 90 runs two at a time in 54
+minutes, 6330 s of CPU, ngspice analysis 61.9, 67.3 and 68.4 s a run on
+average (at most 107 s).
 The replica's cells, trip gate and driver draw their mismatch under the
 same seed as the far cell, since every device of the deck draws its own.
 
-FILL_MISMATCH
+The statistics are over 30 samples (sigma of the sample):
+
+| corner | split_at_sae_mv mean | sigma | min | mean less 3 sigma | split_300ps_mv mean, sigma | t_clk_dout_ns max |
+|---|---|---|---|---|---|---|
+| ss_cold | 1320 | 178 | 804 | 786 | 354, 51 | 2.650 |
+| fs_cold | 1046 | 218 | 592 | 391 | 455, 60 | 2.061 |
+| sf_hot | 1005 | 159 | 678 | 527 | 768, 79 | 2.000 |
+
+replica_split is met with 391 mV at fs_cold, its worst corner. Every
+sample read right (read_errors, hold_errors 0), and the small-split reads
+(column_small_split_aim.md) read right in all 90 samples with their
+landing at 94.8 to 107.7 mV (ss_cold), 92.6 to 110.2 mV (fs_cold) and
+97.6 to 103.7 mV (sf_hot).
 
 ## 1.5 V points
 

@@ -1,6 +1,35 @@
 # Smallest split read right
 
-## Status: held back from the product
+`make sense-min-split` runs the column bench's small-split reads at
+ss_cold, fs_cold and sf_hot at the nominal sample, with split_target
+halved from 100 mV until a read is wrong or the target reaches 1.6 mV. A
+step passes when its three small-split reads (14, 16 and 18) are right.
+The figure printed for each step is small_split_mv, the landing of reads
+16 and 18 farther from the target.
+
+The runs below were made with `make -j 2 build/sense-min-split/ss_cold.txt
+build/sense-min-split/fs_cold.txt build/sense-min-split/sf_hot.txt
+SENSE_MIN_SPLIT_FLAGS=--schematic` on commit 2fc76dd, on the schematic
+column: the extracted column's node names do not match the schematic
+while the column's layout is being redrawn for the new amplifier, and the
+bench's start state cannot be applied to it. Each run took about 70 s.
+
+| corner | smallest passing step (split_target: small_split_mv) | steps |
+|---|---|---|
+| ss_cold | 1.56: 1.17 mV | every step passed, 100 to 1.56 mV |
+| fs_cold | 1.56: 0.96 mV | every step passed, 100 to 1.56 mV |
+| sf_hot | 1.56: 1.40 mV | every step passed, 100 to 1.56 mV |
+
+The schematic amplifier is symmetric and the nominal sample has no
+mismatch, so these figures show that the sae path (trip inverter, NAND,
+driver and the local buffer) and the isolation edge leave no built-in
+offset; they do not say what the amplifier reads under mismatch. The
+sense_100mv row holds it to 100 mV in 30 samples at each of the three
+corners (replica_split.md). The search is to be repeated on the extracted
+column once its layout matches the schematic.
+
+## Earlier build (held back)
+
 
 The amplifier and bench described here were built and measured, and then
 held back: with the drawn column extracted for this amplifier, the power
