@@ -95,4 +95,14 @@ landing at 94.8 to 107.7 mV (ss_cold), 92.6 to 110.2 mV (fs_cold) and
 `make replica-1v5` runs 30 samples at tt and ss_cold, 1.5 V, 0 and 70 C
 (120 column runs, about 150 ngspice minutes).
 
-FILL_1V5
+The 30-sample run has not been made yet. The nominal sample at the four
+points (`signoff sim -j 2 signoff/holsram16.toml column --corner
+tt,ss_cold --at vdd=1.5 --at temp=0,70 --samples 0 --schematic`, commit
+2fc76dd, 54.8 to 70.9 s of analysis a run) read right everywhere:
+
+| point | split_at_sae_mv | split_300ps_mv | t_wl_sae_ns | t_clk_dout_ns | small_split_mv |
+|---|---|---|---|---|---|
+| tt, 0 C | 1301 | 447 | 0.481 | 2.503 | 97.9 |
+| tt, 70 C | 1022 | 463 | 0.443 | 2.349 | 101.3 |
+| ss_cold, 0 C | 1269 | 239 | 0.615 | 3.149 | 98.1 |
+| ss_cold, 70 C | 955 | 271 | 0.562 | 2.926 | 101.8 |
