@@ -7,8 +7,8 @@
 * times as fast as the bitline of a read cell and its swing down to the trip
 * point tracks the cell current at every corner. Their mean current has
 * half the spread of one cell's. Fewer cells put the replica's own spread
-* in the split; more leave the trip to the gate delays, which do not track
-* the cells.
+* in the split; eight moved sae only 50 ps earlier at ss_cold, since the
+* gate and driver delays, which do not track the cells, then dominate.
 .include holsram16_half.sp
 .include holsram16_precharge.sp
 
@@ -48,8 +48,8 @@ XMrow1  VDD  RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 
 * trip gate: RBL's inverter, then NAND with not-WR_I, so that no write fires
 * sae. A NOR2 of RBL and WR_I, the same logic, was slower: its series
 * pull-up at ss, -40 C took TRIP to 50 % only when RBL was 12 mV from VSS.
-* Wide pull-up against a minimum pull-down: the trip point sits near 0.8 V
-* at 1.62 V, so RBL swings about half the supply first and the inverter's
+* Wide pull-up against a minimum pull-down: the DC trip point is 0.78 V at
+* ss_cold, 0.88 V at fs_cold and 0.80 V at sf_hot, so RBL swings about half the supply first and the inverter's
 * own offset is a small part of that swing.
 XMtp    TRIP  RBL  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMtn    TRIP  RBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
