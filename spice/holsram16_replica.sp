@@ -49,8 +49,8 @@ XMrow1  VDD  RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 
 * sae. A NOR2 of RBL and WR_I, the same logic, was slower: its series
 * pull-up at ss, -40 C took TRIP to 50 % only when RBL was 12 mV from VSS.
 * Wide pull-up against a minimum pull-down: the DC trip point is 0.78 V at
-* ss_cold, 0.88 V at fs_cold and 0.80 V at sf_hot, so RBL swings about half the supply first and the inverter's
-* own offset is a small part of that swing.
+* ss_cold, 0.88 V at fs_cold and 0.80 V at sf_hot, so RBL swings about
+* half the supply first and the inverter's own offset is a small part of it.
 XMtp    TRIP  RBL  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMtn    TRIP  RBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMwp    WRB   WR_I VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
