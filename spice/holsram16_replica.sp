@@ -1,67 +1,69 @@
-* PROVISIONAL stand-in for integration only (replaced by the replica block)
-.include holsram16_bitcell.sp
+* ============================================================================
+* holsram16_replica.sp: replica bitline, trip gate and sae driver
+* ============================================================================
+* Junction areas: W x 0.29 um of diffusion each side, perimeter 2 (W + 0.29).
+* The replica column stands beside column 15, at the far end of the rows.
+* Four of its sixteen cell positions read 0 on RWL, so RBL falls about four
+* times as fast as the bitline of a read cell and its swing down to the trip
+* point tracks the cell current at every corner. Their mean current has
+* half the spread of one cell's. Fewer cells put the replica's own spread
+* in the split; eight moved sae only 50 ps earlier at ss_cold, since the
+* gate and driver delays, which do not track the cells, then dominate.
+.include holsram16_half.sp
 .include holsram16_precharge.sp
+
 .subckt holsram16_replica RWL PRE_B WR_I SAE RBL VDD VSS
-Xpre RBL RBLB PRE_B VDD holsram16_precharge
-Xa0 z0 VDD RBL RWL VDD VSS holsram16_half
-Xa1 z1 VDD RBL RWL VDD VSS holsram16_half
-Xa2 z2 VDD RBL RWL VDD VSS holsram16_half
-Xa3 z3 VDD RBL RWL VDD VSS holsram16_half
-Xb0 o0 VSS RBLB RWL VDD VSS holsram16_half
-Xb1 o1 VSS RBLB RWL VDD VSS holsram16_half
-Xb2 o2 VSS RBLB RWL VDD VSS holsram16_half
-Xb3 o3 VSS RBLB RWL VDD VSS holsram16_half
-Xc4 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc5 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc6 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc7 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc8 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc9 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc10 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc11 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc12 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc13 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc14 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xc15 RBL RBLB VSS VDD VSS holsram16_bitcell
-Xl0a la0 VSS VDD RWL VDD VSS holsram16_half
-Xl0b lb0 VSS VDD RWL VDD VSS holsram16_half
-Xl1a la1 VSS VDD RWL VDD VSS holsram16_half
-Xl1b lb1 VSS VDD RWL VDD VSS holsram16_half
-Xl2a la2 VSS VDD RWL VDD VSS holsram16_half
-Xl2b lb2 VSS VDD RWL VDD VSS holsram16_half
-Xl3a la3 VSS VDD RWL VDD VSS holsram16_half
-Xl3b lb3 VSS VDD RWL VDD VSS holsram16_half
-Xl4a la4 VSS VDD RWL VDD VSS holsram16_half
-Xl4b lb4 VSS VDD RWL VDD VSS holsram16_half
-Xl5a la5 VSS VDD RWL VDD VSS holsram16_half
-Xl5b lb5 VSS VDD RWL VDD VSS holsram16_half
-Xl6a la6 VSS VDD RWL VDD VSS holsram16_half
-Xl6b lb6 VSS VDD RWL VDD VSS holsram16_half
-Xl7a la7 VSS VDD RWL VDD VSS holsram16_half
-Xl7b lb7 VSS VDD RWL VDD VSS holsram16_half
-Xl8a la8 VSS VDD RWL VDD VSS holsram16_half
-Xl8b lb8 VSS VDD RWL VDD VSS holsram16_half
-Xl9a la9 VSS VDD RWL VDD VSS holsram16_half
-Xl9b lb9 VSS VDD RWL VDD VSS holsram16_half
-Xl10a la10 VSS VDD RWL VDD VSS holsram16_half
-Xl10b lb10 VSS VDD RWL VDD VSS holsram16_half
-Xl11a la11 VSS VDD RWL VDD VSS holsram16_half
-Xl11b lb11 VSS VDD RWL VDD VSS holsram16_half
-Xl12a la12 VSS VDD RWL VDD VSS holsram16_half
-Xl12b lb12 VSS VDD RWL VDD VSS holsram16_half
-Xl13a la13 VSS VDD RWL VDD VSS holsram16_half
-Xl13b lb13 VSS VDD RWL VDD VSS holsram16_half
-Xl14a la14 VSS VDD RWL VDD VSS holsram16_half
-Xl14b lb14 VSS VDD RWL VDD VSS holsram16_half
-Xl15a la15 VSS VDD RWL VDD VSS holsram16_half
-Xl15b lb15 VSS VDD RWL VDD VSS holsram16_half
-* trip NOR2 (RBL, WR_I)
-XMp1 tn RBL VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMp2 trip WR_I tn VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMn1 trip RBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMn2 trip WR_I VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMp3 tb trip VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMn3 tb trip VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp4 SAE tb VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
-XMn4 SAE tb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* precharge; RBLB is the unused line of the pair
+Xpre  RBL RBLB PRE_B VDD holsram16_precharge
+
+* cells that always read 0: G high holds Q low
+Xc0   q0  VDD RBL RWL VDD VSS holsram16_half
+Xc1   q1  VDD RBL RWL VDD VSS holsram16_half
+Xc2   q2  VDD RBL RWL VDD VSS holsram16_half
+Xc3   q3  VDD RBL RWL VDD VSS holsram16_half
+
+* cell positions with the wordline at VSS: junction load and leakage only
+Xd4   q4  VDD RBL VSS VDD VSS holsram16_half
+Xd5   q5  VDD RBL VSS VDD VSS holsram16_half
+Xd6   q6  VDD RBL VSS VDD VSS holsram16_half
+Xd7   q7  VDD RBL VSS VDD VSS holsram16_half
+Xd8   q8  VDD RBL VSS VDD VSS holsram16_half
+Xd9   q9  VDD RBL VSS VDD VSS holsram16_half
+Xd10  q10 VDD RBL VSS VDD VSS holsram16_half
+Xd11  q11 VDD RBL VSS VDD VSS holsram16_half
+Xd12  q12 VDD RBL VSS VDD VSS holsram16_half
+Xd13  q13 VDD RBL VSS VDD VSS holsram16_half
+Xd14  q14 VDD RBL VSS VDD VSS holsram16_half
+Xd15  q15 VDD RBL VSS VDD VSS holsram16_half
+
+* row load: 16 columns of cells, bitlines at VDD
+* one access gate of each cell on a node held low, the other on a node at
+* 1; the 16 gates of each kind as one device of the same width (a 0.42 um
+* finger, as nf=16, fails ngspice's model check with the kit's models)
+XMrow0  VDD  RWL rowq VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMrowpd rowq VDD VSS  VSS sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=2 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMrow1  VDD  RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+
+* trip gate: RBL's inverter, then NAND with not-WR_I, so that no write fires
+* sae. A NOR2 of RBL and WR_I, the same logic, was slower: its series
+* pull-up at ss, -40 C took TRIP to 50 % only when RBL was 12 mV from VSS.
+* Wide pull-up against a minimum pull-down: the DC trip point is 0.78 V at
+* ss_cold, 0.88 V at fs_cold and 0.80 V at sf_hot, so RBL swings about
+* half the supply first and the inverter's own offset is a small part of it.
+XMtp    TRIP  RBL  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMtn    TRIP  RBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwp    WRB   WR_I VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMwn    WRB   WR_I VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND2: TRIP next to the output, WRB settled long before
+XMgp1   SAEB  TRIP VDD  VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMgp2   SAEB  WRB  VDD  VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMgn1   SAEB  TRIP gn   VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMgn2   gn    WRB  VSS  VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* sae driver, fan-out about 4: 16 local sae buffers (an inverter and a NAND
+* input, about 4 fF each), 2.7 fF of wire a column and the sequencer's
+* inverter, about 110 fF
+XMdp    SAE   SAEB VDD  VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMdn    SAE   SAEB VSS  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
 .ends holsram16_replica
