@@ -36,11 +36,11 @@ Vvss   VSS 0 0
 * start state: every cell and the dout latch at 0
 * The operating point leaves the cells metastable, or at random under
 * mismatch, and no write driver wins against 16 cells at once.
-.nodeset v(xdut.xcol.xr0.q)=0  v(xdut.xcol.xr1.q)=0  v(xdut.xcol.xr2.q)=0  v(xdut.xcol.xr3.q)=0
-.nodeset v(xdut.xcol.xr4.q)=0  v(xdut.xcol.xr5.q)=0  v(xdut.xcol.xr6.q)=0  v(xdut.xcol.xr7.q)=0
-.nodeset v(xdut.xcol.xr8.q)=0  v(xdut.xcol.xr9.q)=0  v(xdut.xcol.xr10.q)=0 v(xdut.xcol.xr11.q)=0
-.nodeset v(xdut.xcol.xr12.q)=0 v(xdut.xcol.xr13.q)=0 v(xdut.xcol.xr14.q)=0 v(xdut.xcol.xr15.q)=0
-.nodeset v(xdut.xcol.xsa.q)=0
+.nodeset v(xdut.xcol_xr0_q)=0  v(xdut.xcol_xr1_q)=0  v(xdut.xcol_xr2_q)=0  v(xdut.xcol_xr3_q)=0
+.nodeset v(xdut.xcol_xr4_q)=0  v(xdut.xcol_xr5_q)=0  v(xdut.xcol_xr6_q)=0  v(xdut.xcol_xr7_q)=0
+.nodeset v(xdut.xcol_xr8_q)=0  v(xdut.xcol_xr9_q)=0  v(xdut.xcol_xr10_q)=0 v(xdut.xcol_xr11_q)=0
+.nodeset v(xdut.xcol_xr12_q)=0 v(xdut.xcol_xr13_q)=0 v(xdut.xcol_xr14_q)=0 v(xdut.xcol_xr15_q)=0
+.nodeset v(xdut.xcol_xsa_q)=0
 
 * 100 MHz, high phase first
 Vclk   clk_s     0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)
@@ -182,7 +182,7 @@ XMaim  RBL aim_q VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.
 
 * ---------------------------------------------------------------- analysis
 .control
-save v(clk) v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(rwl) v(rbl) v(act_p) v(aim_clk) v(xrep.trip) v(xdut.xcol.xsa.q)
+save v(clk) v(dout) v(bl) v(blb) v(sae) v(wl0) v(wl15) v(rwl) v(rbl) v(act_p) v(aim_clk) v(xrep.trip) v(xdut.xcol_xsa_q)
 
 * Reads 14, 16 and 18 aim sae at the split target. The split reaches a
 * given size at the same time after the edge in every read of the same
@@ -197,7 +197,7 @@ tran 20p 189n 0 20p
 
 * The dout latch's nodeset stands alone on its line, where a name that
 * the netlist lacks only warns; reading the saved node errors instead.
-let latch_start = v(xdut.xcol.xsa.q)[0]
+let latch_start = v(xdut.xcol_xsa_q)[0]
 
 * the split, taken again after each resume
 let parting = abs(v(bl) - v(blb))

@@ -37,12 +37,16 @@ Xd13  q13 VDD RBL VSS VDD VSS holsram16_half
 Xd14  q14 VDD RBL VSS VDD VSS holsram16_half
 Xd15  q15 VDD RBL VSS VDD VSS holsram16_half
 
-* row load: 16 columns of cells, bitlines at VDD
-* one access gate of each cell on a node held low, the other on a node at
-* 1; the 16 gates of each kind as one device of the same width (a 0.42 um
-* finger, as nf=16, fails ngspice's model check with the kit's models)
-XMrow0  VDD  RWL rowq VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XMrowpd rowq VDD VSS  VSS sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 nf=2 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+* row load: the access gates of 16 columns of cells. A read cell has one
+* access gate over a channel near 0 V and the other over one at VDD; here
+* the first kind sits with drain and source at VSS and the second with
+* both at VDD, so the load matches and draws no current. Drawn as cells
+* with their bitlines at VDD and one node held low, the load drew a
+* cell's read current 16 times over for as long as RWL was high: a
+* write's whole high phase (doc/notes/replica_row_load.md). The 16 gates
+* of each kind are one device of the same width (a 0.42 um finger, as
+* nf=16, fails ngspice's model check with the kit's models).
+XMrow0  VSS  RWL VSS  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XMrow1  VDD  RWL VDD  VSS sky130_fd_pr__nfet_01v8 W=6.72  L=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * trip gate: RBL's inverter, then NAND with not-WR_I, so that no write fires
