@@ -14,24 +14,16 @@ holsram16 pattern: checkerboard and inverse at 100 MHz, controller in d_cosim
 Vddm  vddm VSS {vdd}
 Vss   VSS  0   0
 
-* bench clock, 100 MHz. The core takes it as an analog pulse (its
-* precharge interlock and dummy decode gate) through the source's 100 ohm,
-* as in the other whole-core decks: the pulse straight on the core's pin
-* took 192 s and 28 Newton iterations a time point over the first 40 ns at
-* tt, against 29 s and 4 with the resistor. The pattern driver in Icarus
-* takes the clock as a logic source, so that no bridge samples an analog
-* edge. Its rising edges fall at 26 ps + 10 ns k, 1 ps after the pulse's
-* 50 % points (25 ps + 10 ns k): d_osc starts a period with its high half,
-* so the phase is 180 degrees less the 0.936 degrees of 26 ps. At -0.936
-* degrees the two clocks ran in opposite phase, the reset was released
-* while the logic clock was high, and the controller in Icarus took no
-* access (bits_ok 0).
+* bench clock, 100 MHz, through the source's 100 ohm into the core (its
+* precharge interlock and dummy decode gate) and through the bridge into
+* the pattern driver, as in the d_cosim check of mk/ctrl.mk. The pulse
+* straight on the core's pin, with no resistor, took 192 s and 28 Newton
+* iterations a time point over the first 40 ns at tt, against 29 s and 4
+* with it. A d_osc logic clock in phase with the pulse, as the deck had
+* when the core took no clock, left bits_ok at 0 although every read was
+* right (doc/notes/pattern_logic_clock.md).
 Vclk       clk_s VSS PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
 Rclk       clk_s clk 100
-Vclk_cntl  clk_cntl VSS 0
-Aclk       clk_cntl logic_clk clock
-.model clock d_osc (cntl_array = [-1 1] freq_array = [100e6 100e6]
-+ duty_cycle = 0.5 init_phase = 179.064 rise_delay = 1p fall_delay = 1p)
 
 * reset, through the source's own impedance, released after the falling
 * edge at 5 ns
@@ -39,9 +31,9 @@ Vrst   rst_s VSS PWL(0 0 6n 0 6.05n {vdd})
 Rrst   rst_s rst_n 100
 
 * analog to logic
-Ain [rst_n dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
+Ain [clk rst_n dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0]
-+ [logic_rst_n logic_dout15 logic_dout14 logic_dout13 logic_dout12
++ [logic_clk logic_rst_n logic_dout15 logic_dout14 logic_dout13 logic_dout12
 + logic_dout11 logic_dout10 logic_dout9 logic_dout8 logic_dout7 logic_dout6
 + logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1 logic_dout0]
 + to_logic
@@ -94,9 +86,11 @@ Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 * bypass=1: a device whose terminal voltages moved less than the tolerances
 * since its last evaluation keeps it; every printed figure stays within the
 * bounds of the step comparisons (doc/notes/step_settings.md)
-* method=trap in place of the configuration's gear: with the logic clock,
-* bits_ok stays 512 at tt, ss_cold and 1.5 V in a third less time
-* (doc/notes/step_settings.md)
+* method=trap in place of the configuration's gear: on the four-phase
+* macro bits_ok stayed 512 at tt, ss_cold and 1.5 V in a third less time
+* (doc/notes/step_settings.md); on this one the first 40 ns at tt took
+* 192 s with trap and longer with gear before the clock's resistor
+* (doc/notes/pattern_logic_clock.md)
 .option klu bypass=1 method=trap
 .control
 * ngspice lowers trtol to 1 when a deck holds XSPICE devices. The analog

@@ -456,20 +456,23 @@ proc holsram16_senseamp {width x_bl x_blb} {
 
     # -- sae buffer: SAEN = not SAE, ISO = not SAEN, FIREB = NAND (SAE,
     # ISO), FIRE = not FIREB --
-    # column x, NMOS and PMOS names, widths, NMOS length, strip nets left
-    # to right; PMOS tops at y 32.07, NMOS bottoms at y 34.77
+    # column x, NMOS and PMOS names, widths, NMOS and PMOS lengths, strip
+    # nets left to right; PMOS tops at y 32.07, NMOS bottoms at y 34.77.
+    # The ISO and FIRE pull-ups are off in standby, 0.20 um long as in
+    # the decoder (doc/notes/standby_amplifier_leakage.md).
     set band {
-        1.05 buffer_n  buffer_p  0.84 0.42 0.15 {SAEN VSS}    {SAEN VDD}
-        2.15 iso_n     iso_p     0.42 2.52 0.3  {VSS ISO}     {VDD ISO}
-        3.25 fire_a_n  fire_b_p  1.26 0.84 0.15 {FIREB nfire} {FIREB VDD}
-        4.25 fire_b_n  fire_a_p  1.26 0.84 0.15 {nfire VSS}   {fireb VDD}
-        5.25 fire_n    fire_p    0.84 3.36 0.15 {VSS FIRE}    {VDD FIRE}
+        1.05 buffer_n  buffer_p  0.84 0.42 0.15 0.15 {SAEN VSS}    {SAEN VDD}
+        2.15 iso_n     iso_p     0.42 2.52 0.3  0.2  {VSS ISO}     {VDD ISO}
+        3.25 fire_a_n  fire_b_p  1.26 0.84 0.15 0.15 {FIREB nfire} {FIREB VDD}
+        4.25 fire_b_n  fire_a_p  1.26 0.84 0.15 0.15 {nfire VSS}   {fireb VDD}
+        5.28 fire_n    fire_p    0.84 3.36 0.15 0.2  {VSS FIRE}    {VDD FIRE}
     }
-    foreach {x n p n_width p_width n_length n_nets p_nets} $band {
+    foreach {x n p n_width p_width n_length p_length n_nets p_nets} $band {
         set n_strip [expr {$n_length / 2.0 + 0.145}]
+        set p_strip [expr {$p_length / 2.0 + 0.145}]
         periphery_device n $n $n_width $n_length $x [expr {34.77 + $n_width / 2.0}] \
             topc 0 viagate 0
-        periphery_device p $p $p_width 0.15 $x [expr {32.07 - $p_width / 2.0}] \
+        periphery_device p $p $p_width $p_length $x [expr {32.07 - $p_width / 2.0}] \
             botc 0 viagate 0
         periphery_along locali $x 32.39 34.495 0.165
         foreach side {-1 1} net $n_nets {
@@ -481,7 +484,7 @@ proc holsram16_senseamp {width x_bl x_blb} {
             }
         }
         foreach side {-1 1} net $p_nets {
-            set strip [expr {$x + $side * 0.22}]
+            set strip [expr {$x + $side * $p_strip}]
             if {$net eq "VDD"} {
                 periphery_along metal1 $strip 28.25 [expr {32.07 - $p_width / 2.0}] 0.115
             } elseif {$net in {SAEN ISO FIREB FIRE}} {
@@ -496,7 +499,7 @@ proc holsram16_senseamp {width x_bl x_blb} {
     periphery_along metal1 4.03 31.98 33.08 0.115
     periphery_across metal1 3.03 4.03 32.68 0.115
     periphery_across metal1 4.03 4.85 33.08 0.115
-    periphery_across locali 5.25 4.85 33.08 0.085
+    periphery_across locali 5.28 4.85 33.08 0.085
     periphery_contact 4.85 33.08
     # SAEN onto the ISO inverter's gate
     periphery_across metal1 0.83 1.75 33.08 0.115
@@ -509,7 +512,7 @@ proc holsram16_senseamp {width x_bl x_blb} {
     periphery_via1 3.6 33.48
     periphery_across metal2 2.45 3.6 33.48 0.13
     # FIRE to metal3, down both sides to the tail and the set and reset gates
-    periphery_across metal1 4.6 5.47 32.68 0.115
+    periphery_across metal1 4.6 5.525 32.68 0.115
     periphery_stack 4.6 32.68
     periphery_across metal3 [expr {$middle - 2.55}] [expr {$middle + 2.55}] 32.68 0.165
     foreach side {-1 1} {

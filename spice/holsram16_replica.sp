@@ -67,7 +67,8 @@ XMgn2   gn    WRB  VSS  VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308
 
 * sae driver, fan-out about 4: 16 local sae buffers (an inverter and a NAND
 * input, about 4 fF each), 2.7 fF of wire a column and the sequencer's
-* inverter, about 110 fF
-XMdp    SAE   SAEB VDD  VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.15 nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
+* inverter, about 110 fF; the pull-up is off in standby, so 0.20 um long
+* (doc/notes/standby_amplifier_leakage.md)
+XMdp    SAE   SAEB VDD  VDD sky130_fd_pr__pfet_01v8 W=12.6 L=0.2  nf=2 ad=3.654 as=3.654 pd=25.78 ps=25.78
 XMdn    SAE   SAEB VSS  VSS sky130_fd_pr__nfet_01v8 W=6.3  L=0.15 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18
 .ends holsram16_replica

@@ -14,8 +14,10 @@
 * SAE sees one inverter and one NAND input, about 4 fF a column
 XMpbuf  SAEN  SAE   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMnbuf  SAEN  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ISO rises fast into the two 4 um isolation gates and the NAND
-XMpiso  ISO   SAEN  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* ISO rises fast into the two 4 um isolation gates and the NAND; off in
+* standby, so 0.20 um long: at ff, 1.98 V, 125 C the 0.15 um pfet leaks
+* about 0.2 uA a micron (doc/notes/standby_amplifier_leakage.md)
+XMpiso  ISO   SAEN  VDD   VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2  nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * weak and long: ISO falls slowly, so the isolation reconnects 39 to 101 ps after the tail stops
 XMniso  ISO   SAEN  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND (SAE, ISO): the tail starts two gates after ISO has cut the isolation
@@ -24,8 +26,9 @@ XMpfb   FIREB ISO   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24
 XMnfa   FIREB ISO   nfire VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * SAE next to the rail: on its fall the NAND stops the tail at once
 XMnfb   nfire SAE   VSS   VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* FIRE drives the tail and the set and reset gating, about 12 fF
-XMpfire FIRE  FIREB VDD   VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* FIRE drives the tail and the set and reset gating, about 12 fF; off in
+* standby, 0.20 um long as XMpiso
+XMpfire FIRE  FIREB VDD   VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.2  nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMnfire FIRE  FIREB VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * isolation, on while ISO is low; 4 um so that the latch nodes follow a bitline falling up to 3 V/ns
