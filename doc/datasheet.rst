@@ -171,26 +171,23 @@ written since power-up reads as an unknown value.
 ========
 
 The timing table below is typed out by generators/gen_timing_docs.tcl:
-its read access from the sign-off run that `.ci/run` made in a clean
-clone of commit 4345fe3 on 2026-12-26, and its setup, hold and minimum
-period from the committed model table at each corner's point, as the
-model reads them. The other figures of sections 4 to 6 come from the
-sign-off run of commit 274fed1 (`signoff run` on signoff/holsram16.toml);
-the run of 4345fe3 gave the same power (0.9686 mW), standby current
-(14.152 uA) and cell margins. All are on transistors: the cells,
-decoder, precharge and fifteen columns from their schematics with
-estimated wire loads, column 15 from its extracted layout, and the
-controller as the flow's routed netlist of kit cells from their extracted
-layout. The read access time runs from clk 50 % at E0 to the last dout
-bit's 50 % crossing, reading the complement of the previous read (access
-bench). Setup and hold are the least times that addr, din, we and ce must
-be stable before and after clk 50 % at E0, found by a search of 23 ps
-steps on the controller alone (the model bench's capture deck, at the
-corner's own point). The minimum clock period is the largest of the
-model's three windows at that point, taken from the model bench's
-figures: the precharge time, the development time plus clk_wl less
-clk_sae (the read window), and half the write time. The timing at each
-corner is given in the following table (ns).
+its read access from a sign-off run of signoff/holsram16.toml, and its
+setup, hold and minimum high and low phases of clk from the committed
+model table at each corner's point, as the model reads them (the run and
+the table are named in the table's first line and in the table's own
+header). All figures are on transistors: the cells, decoder, precharge,
+replica and fifteen columns from their schematics with wire loads taken
+from the drawn column, column 15 from its extracted layout, and the
+controller as the flow's routed netlist of kit cells. The read access
+time runs from clk 50 % at the rising edge to the last dout bit's 50 %
+crossing, reading the complement of the previous read (access bench).
+Setup and hold are the least times that addr, din, we and ce must be
+stable before and after clk 50 % (the model bench's capture deck). The
+minimum high phase is the longer of clk to sae in a read and clk to the
+written cell's flip in a write; the minimum low phase is the falling
+edge to the bitlines and the replica bitline back at 90 % of VDD and sae
+below 10 %. The timing at each corner is given in the following table
+(ns).
 
 .. timing table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 4345fe3 on 2026-12-26
 
@@ -230,19 +227,21 @@ corner is given in the following table (ns).
 
 .. end of timing table
 
-The read access must stay within 5 ns, and it does with 0.60 ns to spare
-at ss_cold, the slowest corner. At 1.5 V, outside the specified range,
-the same bench reads in 4.250 ns (tt, 0 C), 4.092 ns (tt, 70 C), 4.893
-ns (ss, 0 C) and 4.638 ns (ss, 70 C). The hold time is negative at every
-corner, so inputs driven by a flip-flop on the same clk edge are safe:
-the access bench moves address and we 50 ps and data 50 to 200 ps after
-E0 at every corner, and every address and data bit is captured right
-(input_capture, 0 errors). dout changes only at a read's sae and holds
-through the next write (dout_hold and access_hold, 0 errors).
+The read access must stay within 5 ns; at ss_cold, the slowest corner, it
+takes 3.648 ns in a `signoff sim` of the access bench at commit f08fc06
+(clk to wordline 15 at 50 % 1.919 ns, wordline to sae 0.590 ns, the rest
+sae to dout), against 4.389 ns for the four-phase macro. The clock may
+run at 100 MHz with a 50 % duty at every corner: the same run gives a
+minimum high phase of 2.643 ns and a minimum low phase of 3.562 ns at
+ss_cold (1.597 and 2.132 ns at tt). A read whose high phase is shorter
+than its clk to sae returns no valid dout but closes its row on the
+falling edge (access bench, short_high_row_closed). dout changes only at
+a read's sae and holds through the next write (dout_hold and
+access_hold, 0 errors).
 
-rst_n is asynchronous when asserted. Its release must come 0.05 to 0.75
-ns after a falling edge of clk, because the capture flip-flops sit behind
-the clock gate and need the release well clear of their own edge.
+rst_n is asynchronous when asserted. Release it after a falling edge of
+clk, at most 0.75 ns after it; ready rises at the next rising edge, and
+ce is taken from the edge after that.
 
 5 Margins
 =========
@@ -283,63 +282,36 @@ over all points.
 The read timing margin is the window from the wordline's 50 % to sae's
 50 % less the development time from the wordline's 50 % to a 100 mV
 bitline split, on the reads of row 15 at column 15 (the far cell, drawn
-and extracted). It is given in the following table (ns), with the gap
-from a written row's wordline falling to precharge coming on.
+and extracted), with sae from the replica. In `signoff sim` runs of the
+access bench at commit f08fc06 it is 0.265 ns at tt (window 0.351,
+development 0.086) and 0.401 ns at ss_cold (window 0.589, development
+0.189); the row's wordline falls 1.083 and 1.965 ns before precharge
+comes on, and 0.420 and 0.688 ns before wden falls in a write. The
+sign-off run's worst figures at every corner are in README section 2.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Window
-     - Development
-     - Read margin
-     - Wordline to precharge
-   * - tt
-     - 1.600
-     - 0.058
-     - 1.543
-     - 1.487
-   * - ss_cold
-     - 0.986
-     - 0.148
-     - 0.839
-     - 0.805
-   * - ff_hot
-     - 1.855
-     - 0.019
-     - 1.837
-     - 1.736
-   * - sf_hot
-     - 1.376
-     - 0.052
-     - 1.326
-     - 1.222
-   * - fs_cold
-     - 1.332
-     - 0.132
-     - 1.201
-     - 1.282
-   * - ss, 1.5 V, 0 C
-     - 0.586
-     - 0.202
-     - 0.385
-     - 0.382
-
-The bitlines part fully before sae at the five corners (smallest split
-at sae 1586.6 mV, sf_hot), so the column bench also prints the split
-0.3 ns after the wordline's 50 %. In 30 mismatch samples it ran from
-233.6 to 442.6 mV at ss_cold (sigma 54.5), 305.9 to 541.2 mV at fs_cold
-and 577.0 to 867.6 mV at sf_hot, with every read right. No unselected
-wordline rose above 22 mV.
+The replica fires sae well after the far cell's bitline has parted: the
+split at sae is 813 mV at tt and 1032 mV at ss_cold in the access bench,
+since the far cell's bitline falls about 2 V/ns at ss_cold while the trip
+gate and sae driver take about 0.18 ns (doc/notes/replica_split.md). The
+sense amplifier itself is proved at 100 mV: the column bench's small-split
+reads fire sae through the trip gate when the far cell's split reaches
+100 mV, and read right in every mismatch sample at ss_cold, fs_cold and
+sf_hot (row sense_100mv); reads stay right down to a 1.6 mV split at the
+nominal sample on the schematic column (doc/notes/sense_min_split.md).
+Its latch offset, the extracted flip point less the schematic's, is 3.52
+mV at tt and 0.88 to 3.52 mV over the five corners
+(doc/notes/latch_offset.md); the latch pair's 3-sigma offset from
+mismatch is about 25 mV (3.36/0.3 um NMOS).
 
 6 Standby current and power
 ===========================
 
-Standby current is taken at ff, 1.98 V, 125 C with the clock stopped and
-every control idle, and power at tt, 1.8 V, 27 C with reads and writes
-alternating at 100 MHz (clk at 400 MHz), every data bit moving. Both come
-from a transient with the controller and the core on separate supplies,
-as given in the following table.
+Standby current is taken at ff, 1.98 V, 125 C with the clock stopped low
+and no access, and power at tt, 1.8 V, 27 C with reads and writes
+alternating at 100 MHz on one 100 MHz clock, every data bit moving. Both
+come from a transient with the controller and the core on separate
+supplies, as given in the following table (`signoff sim` of the standby
+and power benches at commit f08fc06).
 
 .. list-table::
    :header-rows: 1
@@ -350,29 +322,35 @@ as given in the following table.
      - Total
      - Limit
    * - Standby current (ff, 1.98 V, 125 C)
-     - 0.86 uA
-     - 13.29 uA
-     - 14.15 uA
+     - 0.82 uA
+     - 18.28 uA
+     - 19.10 uA
      - at most 30 uA
    * - Power (tt, 1.8 V, 27 C)
-     - 0.458 mW
-     - 0.511 mW
-     - 0.969 mW
+     - 0.189 mW
+     - 0.795 mW
+     - 0.984 mW
      - at most 1 mW
 
-The core's share holds the 256 cells, the sense amplifiers, the drivers
-and the decoder, whose pfets that are off in standby have L = 0.20 um.
-The controller runs on the 400 MHz clock. Its clock tree was taken out
-for power, and its hold delay cells cut to one an input, after hand runs
-of this power deck (doc/notes/flow_clock_power.md).
+Power is met with 1.6 % to spare. The controller's share fell from 0.458
+mW on the four-phase macro, whose clock ran at 400 MHz, to 0.189 mW. The
+core's rose from 0.511 mW: each amplifier's local sae buffer and the wire
+loads of the drawn amplifier on the fifteen schematic columns (design
+review M9), the replica column, and precharge, which now turns off and on
+every cycle. The bitlines of a read still swing far, since the replica
+fires sae well after the split has formed and the row closes through the
+dummy decode gate and the decoder. The core's pfets that are off in
+standby have L = 0.20 um: the decoder's, the amplifier's ISO and FIRE
+pull-ups and the replica's sae pull-up (doc/notes/standby_amplifier_leakage.md).
 
 7 Area
 ======
 
-The drawn column (precharge, 16 cells, write driver and sense amplifier,
-with its tap rows) is 6.30 um wide and 53.9 um tall, 339.54 um2 by
-signoff's holsram16_column.area_um2 (layout/holsram16_column.tcl, SIGNOFF
-PASS in the same run). A cell is 6.30 um by 1.30 um (8.19 um2). The rest
+The drawn column (precharge, 16 cells, write driver and sense amplifier
+with its local sae buffer, with its tap rows) is 6.30 um wide and 68.035
+um tall, 428.62 um2 by signoff's holsram16_column.area_um2
+(layout/holsram16_column.tcl; `signoff run signoff/holsram16_column.toml`,
+SIGNOFF PASS on commit f08fc06). A cell is 6.30 um by 1.30 um (8.19 um2). The rest
 of the macro is not drawn, so its area is an estimate, built up in the
 following table.
 
@@ -384,23 +362,27 @@ following table.
      - Area (um2)
      - Basis
    * - 16 columns
-     - 5432.6
+     - 6857.9
      - 16 times the drawn column
-   * - Row decoder and drivers
-     - 250
-     - 16 drivers, each the 1.30 um row pitch by an assumed 6 um, and two
-       predecoders taken as 60 um2 each; not drawn
+   * - Replica column
+     - 428.6
+     - taken as one drawn column; not drawn
+   * - Row decoder, drivers and the sequencing block's decoder copies
+     - 390
+     - 16 drivers, each the 1.30 um row pitch by an assumed 6 um, and four
+       predecoders (two of them the sequencing block's copies) taken as
+       60 um2 each and its three drivers as the row drivers; not drawn
    * - Controller
-     - 1847
-     - 1292.5 um2 of placed cells (the flow's final report) at 70 %
-       utilisation; the flow's own floorplan, at 20 %, is 4473.6 um2
-   * - Core buffers
-     - 379
-     - 44 kit cells (address, data and control buffers, delay cells and
-       the data complement inverters), 265.3 um2 by the kit's Liberty at
-       70 % utilisation
+     - 1643
+     - 1149.85 um2 of placed cells (the flow's final report) at 70 %
+       utilisation
+   * - Core kit cells
+     - 331
+     - 44 kit cells (address and data buffers, data complement inverters,
+       and the sequencing block's buffers, OR3 and O21A), 231.5 um2 by the
+       kit's Liberty at 70 % utilisation
    * - Macro
-     - about 7900
+     - about 9650
      - sum, before routing between the blocks
 
 8 Sizing changes
@@ -428,23 +410,56 @@ the runs behind each change.
      - At ff, 1.98 V, 125 C the 0.15 um pfet leaks 206 nA a micron, and
        the decoder drew 9.15 uA; at 0.20 um it draws 27.6 nA.
      - ctrl_decoder_leakage.md
-   * - Capture clock gate dlclkp_1 replaced by dlclkp_4; wlen and wden
-       launched behind a second clock gate whose enable is tied high
+   * - Four-phase macro, gone with the one-edge controller: capture clock
+       gate dlclkp_1 replaced by dlclkp_4; wlen and wden launched behind a
+       second clock gate whose enable is tied high
      - At ss_cold the address reached the predecoders about 0.3 ns after
        wlen, so the previous row's wordline opened with the new one.
      - access_ss_cold_overlap.md
-   * - Delay chain of wlen and wden: one clkdlybuf4s50_1 and one
-       dlymetal6s2s_1 instead of dlygate4sd3_1 cells
+   * - Four-phase macro, gone with the dummy decode path: delay chain of
+       wlen and wden, one clkdlybuf4s50_1 and one dlymetal6s2s_1 instead of
+       dlygate4sd3_1 cells
      - dlygate4sd3_1 holds a 0.42 / 0.5 um hvt pfet whose ss model bin
        fails ngspice's parameter check and conducts six times too much,
        so the chain was twice too fast at ss.
      - delay_cell_model_check.md, core_wlen_delay.md
-   * - Controller inputs: one clkdlybuf4s50_1 hold cell and a buf_2 port
-       buffer on each
+   * - Four-phase macro, gone with the clock gate: controller inputs, one
+       clkdlybuf4s50_1 hold cell and a buf_2 port buffer on each
      - The capture flip-flops take their clock through the clock gate, so
        an input moving 50 ps after clk reached them first (40 wrong bits
        at ff_hot).
      - flow_input_hold.md, flow_port_buffers.md
+   * - Sense amplifier: a local sae buffer (SAEN, ISO = not SAEN on the
+       isolation, FIRE = SAE and ISO on the tail and the set and reset
+       gating), isolation 4 um, latch NMOS 3.36/0.3 um, dout latch
+       pull-ups 0.84 um
+     - With one slow sae on both the isolation and the tail, the tail ran
+       while the isolation still conducted, and 4 of 8 reads at a 182 mV
+       split came out wrong at ss_cold (design review M1). ISO now cuts
+       the isolation two gates before FIRE; the pair's 3-sigma offset is
+       about 25 mV against 50 mV; the wider isolation lets the latch nodes
+       follow a bitline falling 3 V/ns; the pull-ups brought sae to DOUT
+       from 1.12 to 0.94 ns at ss_cold.
+     - sense_amp_small_split.md
+   * - ISO and FIRE pull-ups and the replica's sae pull-up at L = 0.20 um
+     - Off in standby; at 0.15 um they took the standby current to 37.6 uA
+       against 30 uA.
+     - standby_amplifier_leakage.md
+   * - Replica: four always-0 cells, an inverter with a 1.68 um pull-up on
+       a 0.42 um pull-down as the trip gate, then a NAND with not-wr and a
+       12.6 / 6.3 um sae driver
+     - Four cells halve the replica's spread against one; eight moved sae
+       only 50 ps earlier. A NOR2 trip gate reached 50 % only with the
+       replica bitline 12 mV from VSS at ss, -40 C.
+     - replica_split.md
+   * - Replica wordline's row load as access gates with no current path
+     - Loaded as cells with bitlines at VDD, it drew 16 read currents for
+       as long as the replica wordline was high: a write took 25 pJ.
+     - replica_row_load.md
+   * - Dummy predecoder gate takes act, clk and not-sae
+     - With act alone a write's row closed too late for the low phase at
+       ss, 1.5 V, 0 C (minimum low phase 12.1 ns, 4.34 ns with clk).
+     - write_row_close.md
    * - No clock tree on clk: the flow's buffers are taken out after the
        tree step
      - The tree of three clkbuf_16 took the power to 1.280 mW and added
@@ -484,34 +499,29 @@ temperature between them.
    * - Field
      - Meaning
    * - clk_wl
-     - clk 50 % at E0 to the selected wordline's 50 % rise (row 15)
-   * - clk_sae
-     - clk 50 % at E1 to sae's 50 % rise at the sense amplifiers
+     - clk 50 % at the rising edge to wordline 15's 50 % rise
+   * - wl_sae
+     - wordline 15's 50 % to sae's 50 % rise, through the replica
    * - sae_dout
      - sae 50 % to the last dout bit's 50 % crossing
-   * - develop
-     - wordline 50 % to a 100 mV bitline split, far cell
-   * - write
-     - wordline 50 % to the far cell's node crossing VDD/2 in a write
-   * - precharge
-     - clk 50 % at E3 to both bitlines within 50 mV of VDD
+   * - high_min, low_min
+     - the least high and low phases of clk (section 4)
    * - setup, hold
      - least time that addr, din, we and ce must be stable before and
-       after clk 50 % at E0
+       after clk 50 % at the rising edge
 
-The model's read access is the clock period plus clk_sae plus sae_dout.
-A read returns X when the wordline has been open for less than develop
-when sae arrives, and a write leaves its word X when the wordline is open
-for less than write. A row opened after a precharge shorter than
-precharge loses its word. An input that moves inside its
-setup or hold window makes what it feeds X. A supply or temperature
+The model's read access is clk_wl plus wl_sae plus sae_dout after the
+rising edge. A read returns X, and a write leaves its word X, when the
+high phase is under high_min or the low phase before the edge is under
+low_min, or when the access is cut by a reset. An input that moves inside
+its setup or hold window makes what it feeds X. A supply or temperature
 outside the table, or a word never written, reads X.
 
-The committed table is generated by generators/model_table.tcl from the model
-bench's rows in one sign-off run, and its header names that run. The model
-bench makes its own table at each corner from its block benches, runs the
-model and the whole macro on transistors on one short sequence (two
-writes and two reads of opposite data), and compares their access times.
+The committed table is generated by generators/model_table.tcl from the
+model bench's rows in one run, and its header names that run (or says
+plainly that it holds estimates). The model bench makes its own table at
+each corner from its block benches, runs the model and the whole macro on
+transistors on one short sequence, and compares their access times.
 
 10 Plots
 ========

@@ -385,3 +385,88 @@ table. No limit was eased.
        minutes of each bench; signoff/pending row ci_wall_time while any
        of 40 minutes on 8 cores, 100 on 2 and 240 ngspice minutes is
        missed.
+
+6 Review of the self-timed plan
+===============================
+
+The plan for the self-timed read on one 100 MHz clock (the architecture's
+section "Next: self-timed read on one 100 MHz clock") was reviewed before
+it was built. Its findings, and what the built macro does about each, are
+given in the following table. The figures come from `signoff sim` runs
+of commit f08fc06 (access and power at tt and ss_cold, one run each) and
+from the column bench's mismatch runs named in doc/notes/replica_split.md.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Precharge and a write's row end both taken from the falling edge:
+       the row closes through wlen, decoder and driver while pre_b
+       arrives sooner, so precharge meets an open row; a read whose
+       replica trips late never fires sae and leaves its row open.
+     - high
+     - Precharge is on only when clk, the replica wordline and wden are
+       all low (an OR3 in holsram16_seq, not a delay); wden falls only
+       after the replica wordline. The dummy predecoder gate takes act,
+       clk and not-sae, so a read's row ends at sae or the falling edge,
+       whichever is first, and a write's at the falling edge
+       (doc/notes/write_row_close.md: with act alone the written line was
+       still at 0.66 V at the next edge at ss, 1.5 V, 0 C). The datasheet
+       gives the minimum high and low phases, and the model returns X
+       below them.
+     - Rows wordline_precharge_gap (1.083 ns at tt, 1.965 ns at ss_cold)
+       and wordline_precharge_gap_1v5, wordline_before_wden (0.420 and
+       0.688 ns), and short_high_row_closed: access 11 of the access bench
+       has a 1.5 ns high phase, shorter than clk to sae (2.643 ns at
+       ss_cold), and the highest wordline at the next edge is 0.0003 mV
+       there, with access 12 read right. t_high_min_ns and t_low_min_ns
+       (2.643 and 3.562 ns at ss_cold) are printed at every corner.
+   * - S2
+     - A replica tuned so that the slowest of 30 samples gets 100 mV
+       covers about 2 sigma; read_mismatch ran a deck whose sae did not
+       come from the replica.
+     - high
+     - The column deck carries the replica column, its trip gate and the
+       sae driver under the far cell's mismatch seed; bitline_split and
+       read_mismatch judge the replica-timed read.
+     - Row replica_split: mean less 3 sigma of split_at_sae_mv over 30
+       samples at least 100 mV at ss_cold, fs_cold and sf_hot (the
+       schematic column gave 786, 391 and 527 mV,
+       doc/notes/replica_split.md); read_mismatch, read_mismatch_fs and
+       sense_100mv on the same samples.
+   * - S3
+     - A replica wordline loaded by a few cells rises before wordline 15
+       at column 15; a schematic replica's bitline measures the wire
+       estimate, not the layout.
+     - medium
+     - The replica wordline is driven by a predecoder gate and a wordline
+       driver as every row is, its predecoder line loaded with four
+       driver inputs, and it carries a row load of 16 columns of access
+       gates (drawing no current, doc/notes/replica_row_load.md) and a
+       row's wire. The replica is not drawn yet.
+     - Row replica_wordline_late: the replica wordline's 50 % lead on
+       wordline 15 is at most 0 (-0.028 ns at tt, -0.042 ns at ss_cold);
+       signoff/pending replica_layout until the replica is drawn and
+       extracted with the macro.
+   * - S4
+     - Budgets too low: sae to dout, clock insertion and the dummy gate
+       left out; the read's swing stops only after sae returns through
+       wlen and the decoder, and the replica swings fully.
+     - medium
+     - Budgets rebuilt in the plan; the figures as built are recorded.
+     - Read access 3.648 ns at ss_cold (plan about 3.3), power 0.984 mW at
+       tt (controller 0.189, core 0.795; plan about 0.75): rows
+       read_access and power, README section 2 and the datasheet.
+   * - S5
+     - 30 mismatch samples at the four 1.5 V points would add about 120
+       column runs to CI.
+     - medium
+     - `make replica-1v5` runs them outside CI.
+     - The target's results in doc/notes/replica_split.md.

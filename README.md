@@ -8,45 +8,51 @@ all 16 cells of the selected wordline and no cell is half-selected.
 
 ## 1 Block diagram
 
-The macro consists of the access controller, the row decoder and sixteen
-columns, as shown below.
+The macro consists of the access controller, the sequencing block, the
+row decoder, sixteen columns and the replica column, as shown below.
 
 ```
  clk rst_n ce we addr[3:0] din[15:0]
    |    |   |  |     |         |
  +-v----v---v--v-----v---------v-------------------------------+
- | holsram16_ctrl: phase counter, registered controls, capture  |
- | flip-flops behind a kit clock gate, wlen and wden behind a   |
- | second one that never closes (sky130_fd_sc_hd)               |
- +--+------+------+------+--------+-----------+----------------+
-  pre_b   wlen   sae    wden    a_q[3:0]    d_q[15:0]
-    |      |      |      |        |            |
-    |      |      |      |   kit buffers; wlen and wden delayed
-    |   +--v------+------+--------v--------+   |
-    |   | 2 x holsram16_predec (wlen gated) |   |
-    |   | 16 x holsram16_wldrv (NAND2+INV)  |   |
-    |   +---------------+-------------------+   |
-    |                   | wl[15:0]              |
-    |   +---------------v-----------------------v-----------+
-    +-->| 16 columns: holsram16_precharge, 16 x             |
-        | holsram16_bitcell, holsram16_writedrv,            |
-        | holsram16_senseamp (current latch, PMOS           |
-        | isolation, sae-gated set-reset dout latch);       |
-        | column 15 drawn in Magic and extracted            |
-        +-----------------------------+----------------------+
-                                      | dout[15:0]
+ | holsram16_ctrl: flip-flops on clk with an enable; act from   |
+ | the rising edge's flip-flop to the falling edge's; wr        |
+ | (sky130_fd_sc_hd, stock OpenROAD flow)                       |
+ +--+------+---------+--------------+-----------------+--------+
+    |     act        wr          a_q[3:0]          d_q[15:0]   ready
+    |      |          |             |                 |
+ +--v------v----------v---+   kit buffers             |
+ | holsram16_seq: dummy   |         |                 |
+ | decode path -> wlen,   |  +------v--------------+  |
+ | replica wordline,      |  | 2 x holsram16_predec|  |
+ | wden, precharge        |  | 16 x holsram16_wldrv|  |
+ | interlock              |  +------+--------------+  |
+ +--+-----+------+--------+         | wl[15:0]        |
+  pre_b  rwl   wden  ^ sae          |                 |
+    |     |      |   |   +----------v-----------------v-------+
+    |     |      |   |   | 16 columns: holsram16_precharge,   |
+    +-----|------+---|-->| 16 cells, holsram16_writedrv,      |
+    |     v          |   | holsram16_senseamp (local sae      |
+    |  +-------------+-+ | buffer, PMOS isolation, latch);    |
+    +->| holsram16_     | | column 15 drawn and extracted      |
+       | replica: 17th  | +------------------+-----------------+
+       | column, trip,  |--- sae ---------->  | dout[15:0]
+       | sae driver     |
+       +----------------+
 ```
 
-An access takes four cycles of the 400 MHz bench clock, so a word is read or
-written at 100 MHz. The controls follow the table below (times from the edge
-E0 that starts the access).
+One rising edge of a 100 MHz clock starts one access. The controller
+captures address, data and we in flip-flops with an enable, raises act at
+the rising edge and lowers it at the falling one, and holds wr through a
+write. The core times the rest:
 
-| edge | read | write |
+| event | read | write |
 |---|---|---|
-| E0 (0 ns) | address latched, precharge off, wlen high | address and data latched, precharge off, wlen and wden high |
-| E1 (2.5 ns) | sae high, wlen low | |
-| E2 (5.0 ns) | | wlen and wden low |
-| E3 (7.5 ns) | precharge on, sae low | precharge on |
+| rising edge | precharge off (clk in the interlock); act high | precharge off; act and wr high |
+| act through the dummy decode path | wlen high: the row and the replica wordline rise | wlen high: the row and the replica wordline rise, then wden |
+| replica bitline at its trip point | sae high: the amplifiers fire and dout loads; sae lowers wlen | none (wr holds the trip gate off) |
+| falling edge | none (the row closed at sae) | wlen low: the row and the replica wordline close, then wden |
+| clk, replica wordline and wden all low | precharge on; sae falls | precharge on |
 
 ## 2 Results
 
@@ -179,12 +185,14 @@ each size beside its device. The table below lists them.
 | holsram16_bitcell | two halves, cross-coupled |
 | holsram16_precharge | two 1 um PMOS pull-ups and a 0.5 um equaliser |
 | holsram16_writedrv | two series NMOS a line, 2 um each |
-| holsram16_senseamp | PMOS isolation, latch of 2/0.5 um NMOS and 1/0.5 um PMOS with a 4 um tail, dout latch whose set and reset are gated by sae |
+| holsram16_senseamp | local sae buffer (SAEN, ISO, FIRE: the 4 um PMOS isolation cut two gates before the tail fires), latch of 3.36/0.3 um NMOS and 1/0.15 um PMOS with a 4 um tail, dout latch whose set and reset are gated by FIRE |
 | holsram16_predec | static 2-to-4 of NAND3 and inverters, enabled by wlen |
 | holsram16_wldrv | NAND2 and an inverter of 1 um / 2 um into 32 access gates |
 | holsram16_colsch, holsram16_column | 16 cells, precharge, write driver and sense amplifier; holsram16_column is column 15, drawn, and its schematic wraps holsram16_colsch for LVS |
-| holsram16_core | kit buffers for the controls (wlen and wden through clkdlybuf4s50_1 and dlymetal6s2s_1), decoder, 16 columns and the wire loads of the fifteen schematic columns, taken from the drawn one |
-| holsram16_ctrl | rtl/holsram16_ctrl.sv through the stock OpenROAD flow (flow/) to 96 sky130_fd_sc_hd cells: 28 flip-flops, two clock gates, 22 hold delays on the inputs (21 clkdlybuf4s50_1, one dlymetal6s4s_1) and 23 input buffers, with no clock tree |
+| holsram16_seq | the dummy decode path (a copy of the address buffer and of a predecoder gate, taking act, clk and not-sae), the replica wordline's predecoder gate and driver, wden, and the precharge interlock |
+| holsram16_replica | the 17th column: four cells that always read 0 on the replica wordline, twelve on VSS, a row load on the replica wordline, its precharge, the trip gate (an inverter and a NAND with not-wr) and the sae driver |
+| holsram16_core | the sequencing block, the replica, kit address and data buffers, decoder, 16 columns and the wire loads of the fifteen schematic columns and of their amplifiers, taken from the drawn one |
+| holsram16_ctrl | rtl/holsram16_ctrl.sv through the stock OpenROAD flow (flow/) to 77 sky130_fd_sc_hd cells with devices: flip-flops with enable multiplexers, the falling-edge flip-flop of act and its gate, two hold delay cells on rst_n, and no clock tree |
 
 ## 4 Drawn column
 
@@ -193,12 +201,15 @@ layout/holsram16_periph.tcl, short Magic scripts on the kit's device
 generators (`make layout` writes build/layout/holsram16_column.gds). Its
 floorplan is given in layout/FLOORPLAN.md, and its layout is shown below
 (doc/column_layout.png, made by `make plots` from the GDS of commit
-7a6ed8c, precharge on the left, sense amplifier on the right).
+7a6ed8c, precharge on the left, sense amplifier on the right; that
+drawing holds the earlier amplifier, and the picture has not been made
+again for the present one).
 
 ![drawn column](doc/column_layout.png)
 
-The column is 6.30 um wide and 53.9 um tall (339.54 um2 by signoff's
-holsram16_column.area_um2). A cell is 6.30 um by 1.30 um (8.19 um2). Odd
+The column is 6.30 um wide and 68.035 um tall (428.62 um2 by signoff's
+holsram16_column.area_um2; `signoff run signoff/holsram16_column.toml`,
+SIGNOFF PASS on commit f08fc06). A cell is 6.30 um by 1.30 um (8.19 um2). Odd
 rows are mirrored, so two neighbouring rows share their VSS and VDD
 contacts on one edge and their BL and BLB contacts on the other.
 Wordlines run in metal1 across the column, with poly only inside a cell.
@@ -206,7 +217,9 @@ BL and BLB are mirror images on metal2 with equal neighbours down to the
 sense amplifier, whose latch is drawn as dummy, A, B, dummy with A and B
 mirror images about one shared tail strip, SA and SAB on metal2 at equal
 distances from the centre and both cross-overs on metal1
-(doc/notes/latch_offset.md). Tap rows at both ends of the array and in each periphery
+(doc/notes/latch_offset.md), and whose local sae buffer sits in a band of
+five device columns above it. The replica column is not drawn yet
+(signoff/pending, replica_layout). Tap rows at both ends of the array and in each periphery
 block keep every device within about 11 um of a tap.
 
 ## 5 Sign-off and commands
@@ -238,7 +251,11 @@ signoff/holsram16.toml judges every row of the specification, and
 signoff/holsram16_column.toml judges the drawn column alone (DRC, LVS,
 extraction, its column row and the layout fault). Further targets run
 outside CI: `make crossings` runs the block benches at the crossings of the
-ranges (doc/crossings.rst), `make model-table` makes the model's whole
+ranges (doc/crossings.rst), `make senseamp` runs the sense amplifier alone
+at 100 mV splits with mismatch, `make sense-min-split` finds the smallest
+split that the far cell reads right (doc/notes/sense_min_split.md), `make
+replica-1v5` runs the replica-timed split with mismatch at the 1.5 V
+points (doc/notes/replica_split.md), `make model-table` makes the model's whole
 timing table, `make model-offgrid` compares the model with the macro off
 the grid (doc/notes/model_offgrid.md), and `make plots` redraws the
 datasheet's plots from the GDS and a finished sign-off run (matplotlib
