@@ -328,3 +328,15 @@ after run also printed "start state held in 272 of 272 cells and dout
 latches". The committed deck printed no `rusage`; the seconds are
 ngspice's total elapsed time, which it prints in either case. The pattern
 deck takes the logic clock and trap.
+
+## Column bench on the self-timed macro: 40 ps not taken
+
+The column bench of the self-timed macro (replica-timed reads and three
+small-split reads, 189 ns) took 85 to 125 s at 20 ps a run with other
+runs beside it, and its 95 runs are the largest share of CI. A copy at a
+40 ps step and step limit (`signoff sim` of each at tt, ss_cold, ff_hot,
+sf_hot and fs_cold, nominal sample, commit e6cf217's tree, side by side)
+took 72 to 82 s (-16 to -38 %), but moved the small-split landing by up
+to 14 mV (small_split_mv 117.3 against 103.2 at ss_cold, a miss of 17.3
+mV against the bench's 10 mV), clk to DOUT by up to 48 ps and the split
+at sae by up to 18 mV. The bench keeps 20 ps.
