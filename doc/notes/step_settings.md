@@ -335,7 +335,7 @@ The column bench of the self-timed macro (replica-timed reads and three
 small-split reads, 189 ns) took 85 to 125 s at 20 ps a run with other
 runs beside it, and its 95 runs are the largest share of CI. A copy at a
 40 ps step and step limit (`signoff sim` of each at tt, ss_cold, ff_hot,
-sf_hot and fs_cold, nominal sample, commit e6cf217's tree, side by side)
+sf_hot and fs_cold, nominal sample, commit b08fafb, side by side)
 took 72 to 82 s (-16 to -38 %), but moved the small-split landing by up
 to 14 mV (small_split_mv 117.3 against 103.2 at ss_cold, a miss of 17.3
 mV against the bench's 10 mV), clk to DOUT by up to 48 ps and the split
