@@ -19,14 +19,16 @@ Btemp  temp_probe 0 V=temper
 Rtemp  temp_probe 0 1meg
 
 * ---------------------------------------------------------------- schedule
-* 400 MHz bench clock through the source's impedance, as in the access
-* bench. Three accesses, E0 at 2.5, 12.5 and 22.5 ns: A a write, B a read, C
-* none (ce low). The inputs move at the hold offset after A's edge and at
-* the setup offset before B's and C's, which the search below sets through
-* each source's PWL.
-Vclk   clk_s  VSS PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
+* Bench clock with an 8 ns period, high phase first, rising at 4 ns + 8 ns
+* k, through the source's impedance. rst_n is released before the first
+* edge, which sets ready and starts nothing; three accesses follow, E0 at
+* 12, 20 and 28 ns: A a write, B a read, C none (ce low). The inputs move
+* at the hold offset after A's edge and at the setup offset before B's and
+* C's, which the search below sets through each source's PWL. The period
+* leaves room for ce's setup, about 3 ns at ss through its enable fan-out.
+Vclk   clk_s  VSS PULSE(0 {vdd} 4n 50p 50p 3.95n 8n)
 Rclk   clk_s  clk 100
-Vrst   rst_s  VSS PWL(0 0 1.4n 0 1.5n {vdd})
+Vrst   rst_s  VSS PWL(0 0 1.5n 0 1.6n {vdd})
 Rrst   rst_s  rst_n 100
 
 * inputs: p toggles, n is its complement, ce apart
@@ -59,18 +61,17 @@ Rdin15 n_s    din15  100
 * ---------------------------------------------------------------- controller
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
++ act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + ready VDD VSS holsram16_ctrl_gates
 
 * ---------------------------------------------------------------- loads
-* Input pins of the core's first stage on each output, from the kit's
-* Liberty at tt_025C_1v80, rounded up: buf_2 1.73 fF, buf_12 9.19 fF,
-* clkdlybuf4s50_1 2.17 fF. The cells themselves doubled the run time.
-Clpre  pre_b  VSS 10f
-Clsae  sae    VSS 10f
-Clwlen wlen   VSS 2.5f
-Clwden wden   VSS 2.5f
+* Input pins of the core's first stage on each output, a buf_2 (1.73 fF in
+* the kit's Liberty at tt_025C_1v80, rounded up): act into the dummy
+* decode path, wr into the write enable, a_q and d_q into the address and
+* data buffers. The cells themselves doubled the run time.
+Clact  act    VSS 2f
+Clwr   wr     VSS 2f
 Cla0   a_q0   VSS 2f
 Cla1   a_q1   VSS 2f
 Cla2   a_q2   VSS 2f
@@ -98,31 +99,34 @@ Cld15  d_q15  VSS 2f
 .option klu bypass=1
 .control
 set num_threads=1
-save v(clk) v(temp_probe) v(vdd) v(pre_b) v(wlen) v(sae) v(wden) v(ready)
+save v(clk) v(temp_probe) v(vdd) v(act) v(wr) v(ready)
 + v(a_q0) v(a_q1) v(a_q2) v(a_q3) v(d_q0) v(d_q1) v(d_q2) v(d_q3) v(d_q4) v(d_q5)
 + v(d_q6) v(d_q7) v(d_q8) v(d_q9) v(d_q10) v(d_q11) v(d_q12) v(d_q13) v(d_q14) v(d_q15)
 
 * search: offsets from clk 50 %, which the 50 ps edge puts 25 ps after
-* each E0; inputs move in 100 ps, their 50 % point at the offset. The
-* step is compared in doc/notes/step_settings.md.
-let steps = 6
-let setup_widest = 1.5n
+* each E0; inputs move in 100 ps, their 50 % point at the offset. Seven
+* halvings: 35 ps on setup, 12 ps on hold.
+let steps = 7
+let setup_widest = 4.5n
 let setup_earliest = 0
 let hold_widest = 0.5n
 let hold_earliest = -1n
 let step = 50p
-compose edges values 2.5n 5n 12.5n 15n 22.5n
+* slots: A's rising and falling edges, B's, C's rising edge
+compose edges values 12n 16n 20n 24n 28n
+compose falling_edge values 0 1 0 1 0
 
-* Both searches share each run, to halve its count. Access A (E0 at 2.5 ns)
+* Both searches share each run, to halve its count. Access A (E0 at 12 ns)
 * tests hold: p, n and ce hold the values that A captures and leave them
-* at E0 + hold. p returns at 7.5 ns, inside A, where no capture occurs.
-* Access B (12.5 ns) tests setup: p, n and ce reach the values that B
-* captures at E0 - setup, and ce falls at 22.5 ns - setup, so that no
-* access starts at C. A's outcome leaves B alone: ready is high at 12.5 ns
-* whether A ran, ran as a read, or did not start. The first run, at the
-* widest offsets, gives each moving output's reference delay. Each search
-* keeps its passing end, so a figure is the least offset that passed, and
-* a search with no failing trial has no bracket and stops the run.
+* at E0 + hold. p returns at 14.5 ns, inside A, where no edge takes it.
+* Access B (20 ns) tests setup: p, n and ce reach the values that B
+* captures at E0 - setup, and ce falls at 28 ns - setup, so that no access
+* starts at C. A's outcome leaves B alone: ready is high from 4 ns on,
+* and every output that B sets is judged by its level where it stands
+* there already. The first run, at the widest offsets, gives each moving
+* output's reference delay. Each search keeps its passing end, so a figure
+* is the least offset that passed, and a search with no failing trial has
+* no bracket and stops the run.
 let setup_good = setup_widest
 let setup_bad = setup_earliest
 let hold_good = hold_widest
@@ -133,10 +137,10 @@ let trial = -1
 while trial lt steps
   let setup = trial lt 0 ? setup_widest : (setup_good + setup_bad)/2
   let hold = trial lt 0 ? hold_widest : (hold_good + hold_bad)/2
-  let ta = 2.525n + hold - 50p
-  let tm = 7.5n
-  let tb = 12.525n - setup - 50p
-  let tc = 22.525n - setup - 50p
+  let ta = 12.025n + hold - 50p
+  let tm = 14.5n
+  let tb = 20.025n - setup - 50p
+  let tc = 28.025n - setup - 50p
   let ta2 = ta + 100p
   let tm2 = tm + 100p
   let tb2 = tb + 100p
@@ -144,7 +148,7 @@ while trial lt steps
   alter @vp[pwl] = [ 0 $&supply $&ta $&supply $&ta2 0 $&tm 0 $&tm2 $&supply $&tb $&supply $&tb2 0 ]
   alter @vn[pwl] = [ 0 0 $&ta 0 $&ta2 $&supply $&tm $&supply $&tm2 0 $&tb 0 $&tb2 $&supply ]
   alter @vce[pwl] = [ 0 $&supply $&ta $&supply $&ta2 0 $&tb 0 $&tb2 $&supply $&tc $&supply $&tc2 0 ]
-  tran $&step 25.5n 0 $&step
+  tran $&step 30.6n 0 $&step
 
   * each slot: every output's level 2.3 ns after the edge, and each
   * moving output's delay from clk 50 % within 10 % of its reference;
@@ -153,39 +157,43 @@ while trial lt steps
   let setup_pass = 1
   foreach slot 0 1 2 3 4
     let from = edges[$slot] - 0.2n
-    meas tran edge when v(clk)=$&half rise=1 td=$&from
-    let sample = edges[$slot] + 2.3n
+    if falling_edge[$slot] eq 1
+      meas tran edge when v(clk)=$&half fall=1 td=$&from
+    else
+      meas tran edge when v(clk)=$&half rise=1 td=$&from
+    end
+    let sample = edge + 2.3n
     if $slot eq 0
-      set rising = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wlen wden pre_b )
-      set falling = ( ready )
-      set high = ( )
+      set rising = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wr act )
+      set falling = ( )
+      set high = ( ready )
       set low = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 )
     end
     if $slot eq 1
       set rising = ( )
-      set falling = ( )
-      set high = ( wlen wden pre_b )
-      set low = ( sae ready )
+      set falling = ( act )
+      set high = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wr ready )
+      set low = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 )
     end
     if $slot eq 2
-      set rising = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 wlen pre_b )
-      set falling = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 ready )
-      set high = ( )
-      set low = ( wden )
+      set rising = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 act )
+      set falling = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wr )
+      set high = ( ready )
+      set low = ( )
     end
     if $slot eq 3
-      set rising = ( sae )
-      set falling = ( wlen )
-      set high = ( pre_b )
-      set low = ( wden ready )
+      set rising = ( )
+      set falling = ( act )
+      set high = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 ready )
+      set low = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wr )
     end
     if $slot eq 4
       set rising = ( )
       set falling = ( )
-      set high = ( ready )
-      set low = ( wlen wden pre_b sae )
+      set high = ( a_q1 a_q3 d_q1 d_q3 d_q5 d_q7 d_q9 d_q11 d_q13 d_q15 ready )
+      set low = ( a_q0 a_q2 d_q0 d_q2 d_q4 d_q6 d_q8 d_q10 d_q12 d_q14 wr act )
     end
-    * An output that already stands at its new level before the edge
+  * An output that already stands at its new level before the edge
     * (a_q and d_q at B after A captured wrong) is judged by level alone.
     let pass = 1
     let before = edge - 0.1n

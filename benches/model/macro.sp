@@ -21,68 +21,72 @@ Btemp  temp_probe 0 V=temper
 Rtemp  temp_probe 0 1meg
 
 * ---------------------------------------------------------------- schedule
-* E0 at 10 ns + 10 ns k; inputs move at E0 + 5 ns, as in the access bench.
+* 100 MHz, high phase first, as in the access bench; rst_n is released
+* after the falling edge, the edge at 10 ns sets ready, and four accesses
+* follow, E0 at 20 ns + 10 ns k. Inputs move at E0 + 5.5 ns.
 *  access  0       1       2       3
 *  op      W       W       R       R
 *  row     15      0       15      0
 *  data    0xC3A5  0x3C5A  0xC3A5  0x3C5A
 * The second read moves every dout bit. benches/model/model_tb.sv runs the
 * same sequence on the model.
-Vclk   clk_s VSS PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
+Vclk   clk_s VSS PWL(0 0 0.05n {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0
++ 20n 0 20.05n {vdd} 25n {vdd} 25.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0
++ 40n 0 40.05n {vdd} 45n {vdd} 45.05n 0 50n 0 50.05n {vdd} 55n {vdd} 55.05n 0)
 Rclk   clk_s clk 100
 Vrst   rst_s VSS PWL(0 0 8.75n 0 8.85n {vdd})
 Rrst   rst_s rst_n 100
 Vce    ce_s  VSS PWL(0 {vdd} 1n {vdd})
 Rce    ce_s  ce  100
-Vwe    we_s  VSS PWL(0 {vdd} 25n {vdd} 25.1n 0)
+Vwe    we_s  VSS PWL(0 {vdd} 35.5n {vdd} 35.6n 0)
 Rwe    we_s  we  100
-Vaddr  addr_s VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vaddr  addr_s VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Raddr0 addr_s addr0 100
 Raddr1 addr_s addr1 100
 Raddr2 addr_s addr2 100
 Raddr3 addr_s addr3 100
 * data: 0xC3A5 from the start, every bit moving at each step
-Vdin0   din0_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin0   din0_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin0   din0_s   din0   100
-Vdin1   din1_s   VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin1   din1_s   VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin1   din1_s   din1   100
-Vdin2   din2_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin2   din2_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin2   din2_s   din2   100
-Vdin3   din3_s   VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin3   din3_s   VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin3   din3_s   din3   100
-Vdin4   din4_s   VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin4   din4_s   VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin4   din4_s   din4   100
-Vdin5   din5_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin5   din5_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin5   din5_s   din5   100
-Vdin6   din6_s   VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin6   din6_s   VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin6   din6_s   din6   100
-Vdin7   din7_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin7   din7_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin7   din7_s   din7   100
-Vdin8   din8_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin8   din8_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin8   din8_s   din8   100
-Vdin9   din9_s   VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin9   din9_s   VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin9   din9_s   din9   100
-Vdin10  din10_s  VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin10  din10_s  VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin10  din10_s  din10  100
-Vdin11  din11_s  VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin11  din11_s  VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin11  din11_s  din11  100
-Vdin12  din12_s  VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin12  din12_s  VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin12  din12_s  din12  100
-Vdin13  din13_s  VSS PWL(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})
+Vdin13  din13_s  VSS PWL(0 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd})
 Rdin13  din13_s  din13  100
-Vdin14  din14_s  VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin14  din14_s  VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin14  din14_s  din14  100
-Vdin15  din15_s  VSS PWL(0 {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+Vdin15  din15_s  VSS PWL(0 {vdd} 25.5n {vdd} 25.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 Rdin15  din15_s  din15  100
 
 * ---------------------------------------------------------------- macro
 Xctrl clk rst_n ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
++ act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + ready vddc VSS holsram16_ctrl_gates
 
-Xcore pre_b wlen sae wden a_q0 a_q1 a_q2 a_q3
+Xcore clk act wr a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vddm VSS holsram16_core
@@ -103,7 +107,7 @@ save v(clk) v(temp_probe) v(vddm)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 * print step and step limit, as compared in doc/notes/step_settings.md
 let step = 20p
-tran $&step 50.01n 0 $&step
+tran $&step 60.01n 0 $&step
 
 * start state in every cell and dout latch
 .include ../core_initial_check.sp
@@ -128,7 +132,7 @@ let before = 0
 foreach n 0 1
   let k = reads[$n]
   let word = words[$n]
-  let start = 10n + k*10n - 0.5n
+  let start = 20n + k*10n - 0.5n
   meas tran edge when v(clk)=$&half rise=1 td=$&start
   let last = 0
   let errors = 0

@@ -25,11 +25,12 @@ set supplies {1.62 1.98}
 set temperatures {-40 125}
 set blocks   {capture column path}
 
-# Block runs side by side (0.6 to 1.0 GB each), as many as the cores that
-# the bench may use (nproc follows CPU affinity) and the memory hold, at
-# most three, then the macro run alone (2.9 GB), so that the bench holds no
-# more than the 3.3 GB a job on which the Makefile's job count is based.
-# The planted sense fault reruns this bench alone at ss_cold.
+# Block runs side by side (0.9 GB for the column deck, 1.6 GB for each
+# deck with the controller), as many as the cores that the bench may use
+# (nproc follows CPU affinity) and the memory hold, at most two, then the
+# macro run alone (about 3 GB), so that the bench holds no more than the
+# 3.3 GB a job on which the Makefile's job count is based. The planted
+# sense fault reruns this bench alone at ss_cold.
 # signoff sets OMP_NUM_THREADS for ngspice, which nproc would return
 proc block_jobs {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]
@@ -41,10 +42,10 @@ proc block_jobs {} {
         set text [read $channel]
         close $channel
         if {[regexp -line {^MemAvailable:\s+([0-9]+) kB} $text -> kilobytes]} {
-            set memory [expr {$kilobytes / 1100000}]
+            set memory [expr {$kilobytes / 1700000}]
         }
     }
-    return [expr {max(1, min(3, $cores, $memory))}]
+    return [expr {max(1, min(2, $cores, $memory))}]
 }
 set jobs [block_jobs]
 
@@ -69,14 +70,43 @@ if {[info exists ::env(MODEL_BENCH_STEP)] && $::env(MODEL_BENCH_STEP) ne ""} {
 }
 
 # What each deck prints, and the failed measures that its search expects
-set printed(path)    {clk_wl_ns clk_sae_ns grid_temp grid_vdd}
-set printed(column)  {develop_ns sae_dout_ns write_ns precharge_ns read_errors write_errors grid_temp grid_vdd}
+set printed(path)    {clk_wl_ns wl_sae_ns clk_sae_ns clk_wl_write_ns sae_in_write
+    fall_pre_read_ns fall_pre_write_ns low_read_ns low_write_ns grid_temp grid_vdd}
+set printed(column)  {sae_dout_ns wl_flip_ns restore_ns read_errors write_errors start_held
+    grid_temp grid_vdd}
 set printed(capture) {setup_ns hold_ns grid_temp grid_vdd}
 set printed(macro)   {access_ns_0 access_ns_1 read_errors_0 read_errors_1 grid_temp grid_vdd}
 set expected_failures(path)    {}
 set expected_failures(column)  {}
 set expected_failures(capture) {arrival}
 set expected_failures(macro)   {}
+
+# The table's fields of one grid point from its three block decks.
+#  clk_wl, wl_sae: the path deck's read of row 15.
+#  sae_dout: the column deck's reads, drawn column and schematic twin.
+#  high_min: the longer of clk to sae in the read (path) and clk to the
+#   written cell's flip (the path deck's write to its wordline, the column
+#   deck's wordline to the flip).
+#  low_min: the falling clk to the later of the replica bitline back at
+#   90 % and sae below 10 % (path), and of column 15's bitlines back at
+#   90 % (the path deck's falling clk to precharge on, the column deck's
+#   precharge on to the bitlines), read and write alike.
+proc table_fields {figures} {
+    set high [expr {max([dict get $figures clk_sae_ns],
+        [dict get $figures clk_wl_write_ns] + [dict get $figures wl_flip_ns])}]
+    set restore [dict get $figures restore_ns]
+    set low [expr {max([dict get $figures low_read_ns], [dict get $figures low_write_ns],
+        [dict get $figures fall_pre_read_ns] + $restore,
+        [dict get $figures fall_pre_write_ns] + $restore)}]
+    return [dict create \
+        clk_wl_ns   [dict get $figures clk_wl_ns] \
+        wl_sae_ns   [dict get $figures wl_sae_ns] \
+        sae_dout_ns [dict get $figures sae_dout_ns] \
+        high_min_ns $high \
+        low_min_ns  $low \
+        setup_ns    [dict get $figures setup_ns] \
+        hold_ns     [dict get $figures hold_ns]]
+}
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -333,6 +363,13 @@ foreach point $points {
             fail "the column deck gave $name = [dict get $figures $name] at $supply V, $temperature C"
         }
     }
+    if {[dict get $figures start_held] != 34} {
+        fail "the column deck held its start state in [dict get $figures start_held] of 34 latches at $supply V, $temperature C"
+    }
+    if {[dict get $figures sae_in_write] != 0} {
+        fail "the path deck fired sae in its write at $supply V, $temperature C"
+    }
+    set figures [table_fields $figures]
     lappend rows [list $process [expr {double($supply)}] [expr {double($temperature)}] $figures]
     lappend lines [timing_table::line $process $supply $temperature $figures]
 }

@@ -7,9 +7,10 @@
 module holsram16_model_tb;
   parameter PROCESS = "tt";
 
-  // sequence of macro.sp: E0 at 10 ns + 10 ns k, inputs move at E0 + 5 ns
+  // sequence of macro.sp: rst_n released at 8.75 ns, the edge at 10 ns
+  // sets ready, E0 at 20 ns + 10 ns k, inputs move at E0 + 5.5 ns
   localparam logic [15:0] WORD       = 16'hc3a5;
-  localparam realtime     FIRST_E0   = 10.0;
+  localparam realtime     FIRST_E0   = 20.0;
   localparam realtime     ACCESS     = 10.0;
   localparam realtime     SAMPLE     = 9.4;
 
@@ -30,12 +31,12 @@ module holsram16_model_tb;
 
   holsram16 #(.PROCESS(PROCESS)) dut (.*);
 
-  // 400 MHz, rising at 0
+  // 100 MHz, high phase first, rising at 0
   initial forever begin
     clk = 1'b1;
-    #1.25;
+    #5.0;
     clk = 1'b0;
-    #1.25;
+    #5.0;
   end
 
   always @(dout) changed = $realtime;
@@ -45,7 +46,7 @@ module holsram16_model_tb;
     if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("temp=%f", temp))
       $fatal(1, "model_tb: +vdd= and +temp= are needed");
     #8.8  rst_n = 1'b1;
-    #6.2  addr = 4'h0;   din = ~WORD;
+    #16.75 addr = 4'h0;  din = ~WORD;
     #10.0 addr = 4'hf;   din = WORD;   we = 1'b0;
     #10.0 addr = 4'h0;   din = ~WORD;
   end
