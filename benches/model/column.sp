@@ -50,46 +50,23 @@ Rd     d_s   DQ  100
 * address held at row 15
 Raddr  VDD   AQ  100
 
-* start state: every cell and both dout latches at 0, held as in
-* benches/core_initial.sp: 1 mS from each Q to ground for the operating
-* point, ramped to nothing over the first 20 ps. (Nodesets alone left two
-* cells of rows 8 and 9 at 1 and one between the rails at tt, 1.62 V,
-* -40 C.) The drawn column is flat after extraction, so its nodes carry
-* the schematic's path with underscores.
-Bstart_d0    xdut.xcol_xr0_q VSS I=v(xdut.xcol_xr0_q)*1m*max(0,1-time/20p)
-Bstart_d1    xdut.xcol_xr1_q VSS I=v(xdut.xcol_xr1_q)*1m*max(0,1-time/20p)
-Bstart_d2    xdut.xcol_xr2_q VSS I=v(xdut.xcol_xr2_q)*1m*max(0,1-time/20p)
-Bstart_d3    xdut.xcol_xr3_q VSS I=v(xdut.xcol_xr3_q)*1m*max(0,1-time/20p)
-Bstart_d4    xdut.xcol_xr4_q VSS I=v(xdut.xcol_xr4_q)*1m*max(0,1-time/20p)
-Bstart_d5    xdut.xcol_xr5_q VSS I=v(xdut.xcol_xr5_q)*1m*max(0,1-time/20p)
-Bstart_d6    xdut.xcol_xr6_q VSS I=v(xdut.xcol_xr6_q)*1m*max(0,1-time/20p)
-Bstart_d7    xdut.xcol_xr7_q VSS I=v(xdut.xcol_xr7_q)*1m*max(0,1-time/20p)
-Bstart_d8    xdut.xcol_xr8_q VSS I=v(xdut.xcol_xr8_q)*1m*max(0,1-time/20p)
-Bstart_d9    xdut.xcol_xr9_q VSS I=v(xdut.xcol_xr9_q)*1m*max(0,1-time/20p)
-Bstart_d10   xdut.xcol_xr10_q VSS I=v(xdut.xcol_xr10_q)*1m*max(0,1-time/20p)
-Bstart_d11   xdut.xcol_xr11_q VSS I=v(xdut.xcol_xr11_q)*1m*max(0,1-time/20p)
-Bstart_d12   xdut.xcol_xr12_q VSS I=v(xdut.xcol_xr12_q)*1m*max(0,1-time/20p)
-Bstart_d13   xdut.xcol_xr13_q VSS I=v(xdut.xcol_xr13_q)*1m*max(0,1-time/20p)
-Bstart_d14   xdut.xcol_xr14_q VSS I=v(xdut.xcol_xr14_q)*1m*max(0,1-time/20p)
-Bstart_d15   xdut.xcol_xr15_q VSS I=v(xdut.xcol_xr15_q)*1m*max(0,1-time/20p)
-Bstart_dsa   xdut.xcol_xsa_q VSS I=v(xdut.xcol_xsa_q)*1m*max(0,1-time/20p)
-Bstart_t0    xtwin.xr0.q VSS I=v(xtwin.xr0.q)*1m*max(0,1-time/20p)
-Bstart_t1    xtwin.xr1.q VSS I=v(xtwin.xr1.q)*1m*max(0,1-time/20p)
-Bstart_t2    xtwin.xr2.q VSS I=v(xtwin.xr2.q)*1m*max(0,1-time/20p)
-Bstart_t3    xtwin.xr3.q VSS I=v(xtwin.xr3.q)*1m*max(0,1-time/20p)
-Bstart_t4    xtwin.xr4.q VSS I=v(xtwin.xr4.q)*1m*max(0,1-time/20p)
-Bstart_t5    xtwin.xr5.q VSS I=v(xtwin.xr5.q)*1m*max(0,1-time/20p)
-Bstart_t6    xtwin.xr6.q VSS I=v(xtwin.xr6.q)*1m*max(0,1-time/20p)
-Bstart_t7    xtwin.xr7.q VSS I=v(xtwin.xr7.q)*1m*max(0,1-time/20p)
-Bstart_t8    xtwin.xr8.q VSS I=v(xtwin.xr8.q)*1m*max(0,1-time/20p)
-Bstart_t9    xtwin.xr9.q VSS I=v(xtwin.xr9.q)*1m*max(0,1-time/20p)
-Bstart_t10   xtwin.xr10.q VSS I=v(xtwin.xr10.q)*1m*max(0,1-time/20p)
-Bstart_t11   xtwin.xr11.q VSS I=v(xtwin.xr11.q)*1m*max(0,1-time/20p)
-Bstart_t12   xtwin.xr12.q VSS I=v(xtwin.xr12.q)*1m*max(0,1-time/20p)
-Bstart_t13   xtwin.xr13.q VSS I=v(xtwin.xr13.q)*1m*max(0,1-time/20p)
-Bstart_t14   xtwin.xr14.q VSS I=v(xtwin.xr14.q)*1m*max(0,1-time/20p)
-Bstart_t15   xtwin.xr15.q VSS I=v(xtwin.xr15.q)*1m*max(0,1-time/20p)
-Bstart_tsa   xtwin.xsa.q VSS I=v(xtwin.xsa.q)*1m*max(0,1-time/20p)
+* start state: every cell and both dout latches at 0, set with .ic on
+* both nodes, which holds them for the operating point and lets go at the
+* first time point. The drawn column is flat after extraction, so its
+* nodes carry the schematic's path with underscores. Nodesets alone left
+* two cells at 1 and one between the rails at tt, 1.62 V, -40 C, and the
+* conductances of benches/core_initial.sp (with or without the nodesets)
+* brought no operating point at ff, 1.62 V, -40 C
+* (doc/notes/model_column_start_state.md).
+.ic v(xdut.xcol_xr0_q)=0 v(xdut.xcol_xr0_qb)={vdd} v(xdut.xcol_xr1_q)=0 v(xdut.xcol_xr1_qb)={vdd} v(xdut.xcol_xr2_q)=0 v(xdut.xcol_xr2_qb)={vdd} v(xdut.xcol_xr3_q)=0 v(xdut.xcol_xr3_qb)={vdd}
+.ic v(xdut.xcol_xr4_q)=0 v(xdut.xcol_xr4_qb)={vdd} v(xdut.xcol_xr5_q)=0 v(xdut.xcol_xr5_qb)={vdd} v(xdut.xcol_xr6_q)=0 v(xdut.xcol_xr6_qb)={vdd} v(xdut.xcol_xr7_q)=0 v(xdut.xcol_xr7_qb)={vdd}
+.ic v(xdut.xcol_xr8_q)=0 v(xdut.xcol_xr8_qb)={vdd} v(xdut.xcol_xr9_q)=0 v(xdut.xcol_xr9_qb)={vdd} v(xdut.xcol_xr10_q)=0 v(xdut.xcol_xr10_qb)={vdd} v(xdut.xcol_xr11_q)=0 v(xdut.xcol_xr11_qb)={vdd}
+.ic v(xdut.xcol_xr12_q)=0 v(xdut.xcol_xr12_qb)={vdd} v(xdut.xcol_xr13_q)=0 v(xdut.xcol_xr13_qb)={vdd} v(xdut.xcol_xr14_q)=0 v(xdut.xcol_xr14_qb)={vdd} v(xdut.xcol_xr15_q)=0 v(xdut.xcol_xr15_qb)={vdd}
+.ic v(xdut.xcol_xsa_q)=0 v(xdut.xcol_xsa_qb)={vdd} v(xtwin.xr0.q)=0 v(xtwin.xr0.qb)={vdd} v(xtwin.xr1.q)=0 v(xtwin.xr1.qb)={vdd} v(xtwin.xr2.q)=0 v(xtwin.xr2.qb)={vdd}
+.ic v(xtwin.xr3.q)=0 v(xtwin.xr3.qb)={vdd} v(xtwin.xr4.q)=0 v(xtwin.xr4.qb)={vdd} v(xtwin.xr5.q)=0 v(xtwin.xr5.qb)={vdd} v(xtwin.xr6.q)=0 v(xtwin.xr6.qb)={vdd}
+.ic v(xtwin.xr7.q)=0 v(xtwin.xr7.qb)={vdd} v(xtwin.xr8.q)=0 v(xtwin.xr8.qb)={vdd} v(xtwin.xr9.q)=0 v(xtwin.xr9.qb)={vdd} v(xtwin.xr10.q)=0 v(xtwin.xr10.qb)={vdd}
+.ic v(xtwin.xr11.q)=0 v(xtwin.xr11.qb)={vdd} v(xtwin.xr12.q)=0 v(xtwin.xr12.qb)={vdd} v(xtwin.xr13.q)=0 v(xtwin.xr13.qb)={vdd} v(xtwin.xr14.q)=0 v(xtwin.xr14.qb)={vdd}
+.ic v(xtwin.xr15.q)=0 v(xtwin.xr15.qb)={vdd} v(xtwin.xsa.q)=0 v(xtwin.xsa.qb)={vdd}
 
 * ---------------------------------------------------------------- core paths
 * as in holsram16_core: sequencing, replica, address and data buffers,

@@ -25,12 +25,12 @@ set supplies {1.62 1.98}
 set temperatures {-40 125}
 set blocks   {capture column path}
 
-# Block runs side by side (0.9 GB for the column deck, 1.6 GB for each
-# deck with the controller), as many as the cores that the bench may use
-# (nproc follows CPU affinity) and the memory hold, at most two, then the
-# macro run alone (about 3 GB), so that the bench holds no more than the
-# 3.3 GB a job on which the Makefile's job count is based. The planted
-# sense fault reruns this bench alone at ss_cold.
+# Block runs side by side (at most 1.2 GB each: the path deck 1.2, the
+# capture deck 0.8, the column deck 0.7), as many as the cores that the
+# bench may use (nproc follows CPU affinity) and the memory hold, at most
+# three, then the macro run alone (3.2 GB), so that the bench holds no more
+# than the 3.3 GB a job on which the Makefile's job count is based. The
+# planted sense fault reruns this bench alone at ss_cold.
 # signoff sets OMP_NUM_THREADS for ngspice, which nproc would return
 proc block_jobs {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]
@@ -42,10 +42,10 @@ proc block_jobs {} {
         set text [read $channel]
         close $channel
         if {[regexp -line {^MemAvailable:\s+([0-9]+) kB} $text -> kilobytes]} {
-            set memory [expr {$kilobytes / 1700000}]
+            set memory [expr {$kilobytes / 1300000}]
         }
     }
-    return [expr {max(1, min(2, $cores, $memory))}]
+    return [expr {max(1, min(3, $cores, $memory))}]
 }
 set jobs [block_jobs]
 
