@@ -79,7 +79,10 @@ pattern: all
 # The model's whole timing table, every process at all four grid points,
 # from the model bench at each corner (its block decks at all four points
 # even where the corner sits on one), outside CI. The table names the commit
-# and date of the run.
+# and date of the run. It costs about 13 ngspice minutes a corner (four
+# points of the path, column and capture decks, and the macro deck), 15 at
+# tt. The generator also takes several run folders, one corner each, so the
+# corners may run as separate `signoff sim` calls.
 MODEL_TABLE_RUN := build/model-table
 MODEL_CORNERS   := tt,ss_cold,ff_hot,sf_hot,fs_cold
 
