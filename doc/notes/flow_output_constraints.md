@@ -1,19 +1,12 @@
 # Controller constraints: clock uncertainty and outputs
 
-## Status: held back from the product
+## Status
 
-The controller with this change and the output constraints of
-flow_output_constraints.md drew 0.508 mW in the power bench at tt
-against about 0.46 mW before, and the macro 1.020 mW against the
-specification's 1 mW (earlier amplifier, core and layout), so both were
-taken out again. The figures below were measured on it; the product's
-controller still closes a write's row at E2 with wden, and the access
-bench prints t_wl_wden_ns (the written row's wordline fall to wden_i's
-fall, negative while wden falls first) with no row on it.
+The constraints below were first held back with the four-phase
+controller's power. The one-edge controller's SDC has a clock uncertainty
+and output constraints of its own (flow_output_budget.md), with which the
+flow bench's slack rows are met.
 
-The controller's constraints had no clock uncertainty and left pre_b,
-wlen, sae, wden and ready unconstrained, so the flow could slow any of
-them without a report.
 
 ## Settings
 

@@ -1,19 +1,17 @@
 # Sense amplifier: a small split read wrong
 
-## Status: held back from the product
+## Status
 
-The amplifier and bench described here were built and measured, and then
-held back: with the drawn column extracted for this amplifier, the power
-bench at tt gave 1.136 mW (controller 0.508, core 0.628) without the
-amplifier's wire loads on the fifteen schematic columns and 1.249 mW
-(core 0.740) with them, against the specification's 1 mW; the same bench
-on the earlier amplifier, core and layout with the same controller gave
-1.020 mW (core 0.511). The product keeps the earlier amplifier, whose
-latch is now drawn mirrored (latch_offset.md), so a small split still reads
-wrong and the reads rest on a full bitline swing. The netlist and the
-column bench of this note are not in the tree; the sizes are given below.
-The self-timed read, which ends the bitline swing at sae, is where the
-power for this amplifier can come from.
+This amplifier was first held back: on the four-phase macro, whose
+controller ran on a 400 MHz clock, the power bench gave 1.136 mW with it
+(1.249 mW with its wire loads on the fifteen schematic columns) against
+1 mW. It is in the product with the self-timed read on one 100 MHz clock,
+which cut the controller's share from 0.458 to 0.189 mW: the power bench
+gives 0.984 mW at tt with the amplifier and its wire loads (`signoff sim
+signoff/holsram16.toml power --corner tt`, commit f08fc06). Its ISO and
+FIRE pull-ups are now 0.20 um long (standby_amplifier_leakage.md). The
+device table below gives the sizes as first built.
+
 
 ## Failure
 

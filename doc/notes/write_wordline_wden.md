@@ -1,21 +1,12 @@
 # Write: wden fell before the wordline
 
-## Status: held back from the product
+## Status
 
-The controller with this change and the output constraints of
-flow_output_constraints.md drew 0.508 mW in the power bench at tt
-against about 0.46 mW before, and the macro 1.020 mW against the
-specification's 1 mW (earlier amplifier, core and layout), so both were
-taken out again. The figures below were measured on it; the product's
-controller still closes a write's row at E2 with wden, and the access
-bench prints t_wl_wden_ns (the written row's wordline fall to wden_i's
-fall, negative while wden falls first) with no row on it.
+This change to the four-phase controller was held back. In the
+self-timed core wden is (wlen or the replica wordline) and wr, so it
+falls only after the row has closed; the access bench's row
+wordline_before_wden checks it at every corner.
 
-In a write, wlen and wden both fell at E2 and passed the same delay cells
-in the core, but the wordline's fall then went through the predecoder and
-the wordline driver, so wden_i fell about 0.5 ns before the written row
-closed at ss_cold. For that time the row was open on bitlines that no
-driver held.
 
 ## Fix
 
