@@ -63,6 +63,11 @@ Raddr  VDD   AQ  100
 .ic v(xdut.xcol_xr8_q)=0 v(xdut.xcol_xr8_qb)={vdd} v(xdut.xcol_xr9_q)=0 v(xdut.xcol_xr9_qb)={vdd} v(xdut.xcol_xr10_q)=0 v(xdut.xcol_xr10_qb)={vdd} v(xdut.xcol_xr11_q)=0 v(xdut.xcol_xr11_qb)={vdd}
 .ic v(xdut.xcol_xr12_q)=0 v(xdut.xcol_xr12_qb)={vdd} v(xdut.xcol_xr13_q)=0 v(xdut.xcol_xr13_qb)={vdd} v(xdut.xcol_xr14_q)=0 v(xdut.xcol_xr14_qb)={vdd} v(xdut.xcol_xr15_q)=0 v(xdut.xcol_xr15_qb)={vdd}
 .ic v(xdut.xcol_xsa_q)=0 v(xdut.xcol_xsa_qb)={vdd} v(xtwin.xr0.q)=0 v(xtwin.xr0.qb)={vdd} v(xtwin.xr1.q)=0 v(xtwin.xr1.qb)={vdd} v(xtwin.xr2.q)=0 v(xtwin.xr2.qb)={vdd}
+* the replica bitline precharged and sae low, as in the idle state: at tt,
+* 1.62 V, -40 C the operating point put sae at 0.56 V, and its rise in
+* the first nanosecond set the schematic twin's dout latch before any
+* access (doc/notes/model_column_start_state.md)
+.ic v(rbl)={vdd} v(sae)=0
 .ic v(xtwin.xr3.q)=0 v(xtwin.xr3.qb)={vdd} v(xtwin.xr4.q)=0 v(xtwin.xr4.qb)={vdd} v(xtwin.xr5.q)=0 v(xtwin.xr5.qb)={vdd} v(xtwin.xr6.q)=0 v(xtwin.xr6.qb)={vdd}
 .ic v(xtwin.xr7.q)=0 v(xtwin.xr7.qb)={vdd} v(xtwin.xr8.q)=0 v(xtwin.xr8.qb)={vdd} v(xtwin.xr9.q)=0 v(xtwin.xr9.qb)={vdd} v(xtwin.xr10.q)=0 v(xtwin.xr10.qb)={vdd}
 .ic v(xtwin.xr11.q)=0 v(xtwin.xr11.qb)={vdd} v(xtwin.xr12.q)=0 v(xtwin.xr12.qb)={vdd} v(xtwin.xr13.q)=0 v(xtwin.xr13.qb)={vdd} v(xtwin.xr14.q)=0 v(xtwin.xr14.qb)={vdd}

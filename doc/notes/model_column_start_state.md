@@ -34,3 +34,15 @@ Fix: `.ic` on both nodes of every cell and both dout latches (0 on Q, vdd
 on QB), which pins them for the operating point and lets go at the first
 time point. At ff, 1.62 V, -40 C the check then counts 34 of 34, with no
 read or write error (sae_dout_ns 0.622).
+
+## Later: sae at the start
+
+With the sequencing block's dummy gate taking CLK and the amplifier's ISO
+and FIRE pull-ups at 0.20 um, `make model-table` (commit 3496e35) stopped
+at tt: the column deck gave read_errors = 1 at 1.62 V, -40 C. Its
+operating point held sae at 0.56 V and FIRE at 0.80 V; sae then rose to
+1.62 V for the first nanosecond and set the schematic twin's dout latch
+to 1 before the first access, so the first read found dout already at
+its value. `.ic` on the replica bitline (at VDD) and sae (0 V) starts the
+deck in the idle state; the same deck then gave read_errors = 0 and
+sae_dout_ns = 0.835 there.
