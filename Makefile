@@ -194,7 +194,7 @@ plots: layout $(PLOT_PYTHON)
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/holsram16_column.gds doc/column_layout.png
 	$(PLOT_PYTHON) doc/plot_butterfly.py $(PLOT_RUN)/snm $(PLOT_BUTTERFLY) \
 	    "Read butterfly, $(PLOT_BUTTERFLY) (schematic cell)" doc/read_butterfly.png
-	$(PLOT_PYTHON) doc/plot_read.py $(PLOT_RUN)/access/$(PLOT_READ) 89.5 100 \
+	$(PLOT_PYTHON) doc/plot_read.py $(PLOT_RUN)/access/$(PLOT_READ) 99.5 110 \
 	    "Read of row 15 at $(PLOT_READ), column 15 extracted" doc/read_waveform.png
 
 clean:

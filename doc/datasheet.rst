@@ -189,7 +189,7 @@ edge to the bitlines and the replica bitline back at 90 % of VDD and sae
 below 10 %. The timing at each corner is given in the following table
 (ns).
 
-.. timing table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 4345fe3 on 2026-12-26
+.. timing table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 0f547a6 on 2026-12-27
 
 .. list-table::
    :header-rows: 1
@@ -198,34 +198,47 @@ below 10 %. The timing at each corner is given in the following table
      - Read access
      - Setup
      - Hold
-     - Minimum clk period
+     - Minimum high phase
+     - Minimum low phase
    * - tt
-     - 3.561
-     - 0.665
-     - -0.165
-     - 1.408
+     - 2.248
+     - 0.900
+     - -0.251
+     - 1.648
+     - 2.833
    * - ss_cold
-     - 4.389
-     - 1.102
-     - -0.297
-     - 2.162
+     - 3.648
+     - 1.406
+     - -0.379
+     - 2.560
+     - 4.526
    * - ff_hot
-     - 3.308
-     - 0.469
-     - -0.109
-     - 1.030
+     - 1.687
+     - 0.668
+     - -0.180
+     - 1.179
+     - 2.011
    * - sf_hot
-     - 3.822
-     - 0.844
-     - -0.227
-     - 1.604
+     - 2.709
+     - 1.055
+     - -0.262
+     - 1.857
+     - 3.361
    * - fs_cold
-     - 3.824
-     - 0.703
-     - -0.133
-     - 1.520
+     - 2.796
+     - 0.984
+     - -0.273
+     - 1.965
+     - 3.052
 
 .. end of timing table
+
+The setup, hold and minimum phases above come from the committed model
+table, which the model bench made at commit d8b935f, before the dummy
+decode gate took clk and before the amplifier's ISO and FIRE pull-ups
+went to 0.20 um (signoff/pending, model_table_stale); its low phase at
+ss_cold, 4.526 ns, is that of a write's row closed by act alone. The
+access bench measures the present design directly, as given below.
 
 The read access must stay within 5 ns; at ss_cold, the slowest corner, it
 takes 3.648 ns in a `signoff sim` of the access bench at commit f08fc06

@@ -393,8 +393,9 @@ The plan for the self-timed read on one 100 MHz clock (the architecture's
 section "Next: self-timed read on one 100 MHz clock") was reviewed before
 it was built. Its findings, and what the built macro does about each, are
 given in the following table. The figures come from `signoff sim` runs
-of commit f08fc06 (access and power at tt and ss_cold, one run each) and
-from the column bench's mismatch runs named in doc/notes/replica_split.md.
+of commit f08fc06 (access and power at tt and ss_cold, one run each),
+whose read access at ss_cold (3.648 ns) and power (0.9837 mW) the `.ci/run` of
+commit 0f547a6 gave again, and from that CI run where it is named.
 No limit was eased.
 
 .. list-table::
@@ -437,10 +438,10 @@ No limit was eased.
        sae driver under the far cell's mismatch seed; bitline_split and
        read_mismatch judge the replica-timed read.
      - Row replica_split: mean less 3 sigma of split_at_sae_mv over 30
-       samples at least 100 mV at ss_cold, fs_cold and sf_hot (the
-       schematic column gave 786, 391 and 527 mV,
-       doc/notes/replica_split.md); read_mismatch, read_mismatch_fs and
-       sense_100mv on the same samples.
+       samples at least 100 mV at ss_cold, fs_cold and sf_hot (339.76 mV
+       at fs_cold, the worst, in the `.ci/run` of 0f547a6 on the extracted
+       column); read_mismatch, read_mismatch_fs and sense_100mv (0 errors)
+       on the same samples.
    * - S3
      - A replica wordline loaded by a few cells rises before wordline 15
        at column 15; a schematic replica's bitline measures the wire

@@ -57,26 +57,18 @@ write. The core times the rest:
 ## 2 Results
 
 The figures below come from the sign-off run that `.ci/run` made in a
-clean clone of commit 4345fe3 on 2026-12-26, with an empty HOME (`signoff
-run -j 7`). That run ended in error on two rows: the access deck at ss,
-1.5 V, 0 and 70 C, which then ran without ngspice's gmin stepping, was
-still in its transient operating point after the bench's 30 minutes, so
-read_margin_1v5 and wordline_precharge_gap_1v5 were not measured there.
-Commit f9d87e8 gives the access deck its default operating point again
-(doc/notes/access_ss_cold_start_state.md); its figures for those two rows
-and for ss_cold come from a `signoff sim` of the access bench at ss_cold
-on f9d87e8 (all three points met; read access 4.389 ns against 4.399 ns
-in the run of 274fed1, the margins within 1 ps of it). No `.ci/run` was
-made on f9d87e8. Column 15 is drawn and simulated from its
-extraction (capacitance only) in every bench of the macro, with the other
-fifteen columns on the schematic and the wire loads taken from the drawn
-column. The cells, decoder and precharge run from their schematics, the
-controller as the stock flow's routed netlist, and the kit cells of the
-controller and of the wordline, sae and address paths from their
-extracted layout. The model rows compare the real-number model with the
-whole macro on transistors at each corner. The datasheet (doc/datasheet.rst)
-gives the timing, margins, power and area in full. The table lists each
-row with its limit, its worst figure and the corner where that occurs.
+clean clone of commit 0f547a6 on 2026-12-27, with an empty HOME (`signoff
+run -j 7`). Column 15 is drawn and simulated from its extraction
+(capacitance only) in every bench of the macro, with the other fifteen
+columns on the schematic and the wire loads, the amplifier's included,
+taken from the drawn column. The cells, decoder, precharge, sequencing
+block and replica run from their schematics, the controller as the stock
+flow's routed netlist, and the kit cells of the sequencing block and the
+address and data paths from their extracted layout. The model rows
+compare the real-number model with the whole macro on transistors at each
+corner. The datasheet (doc/datasheet.rst) gives the timing, margins,
+power and area in full. The table lists each row with its limit, its
+worst figure and the corner where that occurs.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -89,90 +81,92 @@ row with its limit, its worst figure and the corner where that occurs.
 | snm_methods_agree | at most 10 mV | 0.5 mV | ss_cold, -40 C | schematic cell |
 | hold_snm (recorded) | none | 582.07 mV | lowest of ten points | schematic cell |
 | write_margin | at least 200 mV | 382.66 mV | fs_cold, 125 C | schematic cell |
-| read_access | at most 5 ns | 4.389 ns | ss_cold | column 15 extracted |
-| bitline_split | at least 100 mV | 1583 mV | sf_hot | column 15 extracted |
+| read_access | at most 5 ns | 3.648 ns | ss_cold | column 15 extracted |
+| bitline_split | at least 100 mV | 766.96 mV | ff_hot | column 15 extracted, sae from the replica |
 | read_mismatch | 0 bits | 0 | ss_cold, sf_hot (30 samples each) | column 15 extracted |
-| standby_current | at most 30 uA | 14.152 uA | ff_hot | column 15 extracted |
-| power | at most 1 mW | 0.9686 mW | tt | column 15 extracted |
-| model_access | at most 15 % | 2.62 % | tt | model against the macro, column 15 extracted |
+| standby_current | at most 30 uA | 19.096 uA | ff_hot | column 15 extracted |
+| power | at most 1 mW | 0.9837 mW | tt | column 15 extracted |
+| model_access | at most 15 % | 5.579 % | tt | model against the macro, column 15 extracted |
 | logic_bench | 0 checks | 0 | Icarus | controller RTL in the model |
 | reset_unknown | 0 outputs | 0 | Icarus | controller RTL and routed netlist |
-| flow_setup_slack | at least 0 ns | 0.081595 ns | slow and fast libraries, 5 % derate | routed controller |
-| flow_hold_slack | at least 0 ns | 0.161287 ns | slow and fast libraries, 5 % derate | routed controller |
+| flow_setup_slack | at least 0 ns | 0.04145 ns | slow and fast libraries, 5 % derate | routed controller |
+| flow_hold_slack | at least 0 ns | 0.16112 ns | slow and fast libraries, 5 % derate | routed controller |
 | flow_violations | 0 markers | 0 | routing DRC and antennas | routed controller |
 | read_mismatch_fs (project) | 0 bits | 0 | fs_cold (30 samples) | column 15 extracted |
+| sense_100mv (project) | 0 bits | 0 | ss_cold, fs_cold, sf_hot (30 samples each) | column 15 extracted, sae fired at a 100 mV split |
+| small_split_aim (project) | at most 10 mV | 5.57 mV | ff_hot | column 15 extracted, nominal sample |
+| replica_split (project) | at least 100 mV | 339.76 mV | fs_cold, mean less 3 sigma of 30 samples | column 15 extracted, replica under the same seed |
 | dout_hold, access_hold, access_reads (project) | 0 bits | 0 | every corner | column 15 extracted |
 | input_capture (project) | 0 bits | 0 | every corner, inputs 50 to 200 ps after E0 | column 15 extracted |
-| input_hold (project) | at most 0.05 ns | -0.109 ns | ff_hot | controller netlist, capture deck |
-| model_read_access (project) | at most 5 ns | 4.393 ns | ss_cold | model |
-| read_margin (project) | at least 0 ns | 0.839 ns | ss_cold | column 15 extracted |
-| read_margin_1v5 (project) | at least 0 ns | 0.385 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
-| wordline_precharge_gap (project) | at least 0 ns | 0.805 ns | ss_cold | column 15 extracted |
-| wordline_precharge_gap_1v5 (project) | at least 0 ns | 0.382 ns | ss_cold at 1.5 V, 0 C | column 15 extracted |
-| wlen_after_address (project) | at least 0 ns | 0.361 ns | ff_hot | column 15 extracted |
-| latch_offset (project) | -10 to 10 mV | -4.39 mV | ff_hot (1.03 at tt, 0.88 at ss_cold) | column 15 extracted against the schematic amplifier |
+| input_hold (project) | at most 0.05 ns | -0.180 ns | ff_hot | controller netlist, capture deck |
+| model_read_access (project) | at most 5 ns | 3.522 ns | ss_cold | model |
+| read_margin (project) | at least 0 ns | 0.206 ns | ff_hot | column 15 extracted |
+| read_margin_1v5 (project) | at least 0 ns | 0.363 ns | tt at 1.5 V, 70 C | column 15 extracted |
+| wordline_precharge_gap (project) | at least 0 ns | 0.764 ns | ff_hot | column 15 extracted |
+| wordline_precharge_gap_1v5 (project) | at least 0 ns | 1.612 ns | tt at 1.5 V, 70 C | column 15 extracted |
+| wordline_before_wden (project) | at least 0 ns | 0.321 ns | ff_hot | column 15 extracted |
+| short_high_row_closed (project) | at most 90 mV | 0.0011 mV | ff_hot | column 15 extracted |
+| replica_wordline_late (project) | at most 0 ns | -0.0216 ns | ff_hot | column 15 extracted |
+| wlen_after_address (project) | at least 0 ns | 0.275 ns | ff_hot | column 15 extracted |
+| latch_offset (project) | -10 to 10 mV | 3.08 mV | tt (-0.88 to 3.08 mV over the five corners) | column 15 extracted against the schematic amplifier |
 | column_reads (holsram16_column) | 0 bits | 0 | every corner | column 15 extracted, alone |
 
 The model bench's figures at each corner are given in the following table
 (ns and %): the model's and the transistors' access time on the same
 sequence, their difference, and the macro's setup and hold time.
 
-<!-- model table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 4345fe3 on 2026-12-26 -->
+<!-- model table: typed out by generators/gen_timing_docs.tcl from the sign-off run of commit 0f547a6 on 2026-12-27 -->
 
 | corner | model | transistors | error % | setup | hold |
 |---|---|---|---|---|---|
-| tt | 3.6420 | 3.5622 | 2.620 | 0.665 | -0.165 |
-| ss_cold | 4.3930 | 4.3925 | 0.099 | 1.102 | -0.297 |
-| ff_hot | 3.3070 | 3.3088 | 0.371 | 0.469 | -0.109 |
-| sf_hot | 3.8240 | 3.8238 | 0.129 | 0.844 | -0.227 |
-| fs_cold | 3.8300 | 3.8286 | 0.674 | 0.703 | -0.133 |
+| tt | 2.3000 | 2.2223 | 5.579 | 0.900 | -0.251 |
+| ss_cold | 3.5220 | 3.6031 | 2.251 | 1.406 | -0.379 |
+| ff_hot | 1.6510 | 1.6668 | 0.947 | 0.668 | -0.180 |
+| sf_hot | 2.6250 | 2.6793 | 2.027 | 1.055 | -0.262 |
+| fs_cold | 2.7390 | 2.7616 | 0.818 | 0.984 | -0.273 |
 
 <!-- end of model table -->
 
 The five planted faults were caught in the same run: cell_sizing_slip by
-read_snm, controller_sae_early (sae launched at E0) by logic_bench,
-sense_slip (the sense amplifier's output inverter at L = 1.5 um) by
-model_read_access, latch_asymmetric (the latch drawn side by side again,
--34.1 mV at tt in a `signoff sim` of its patched copy) by latch_offset,
-and layout_bitlines_crossed by LVS of the drawn column.
+read_snm (56.5 mV at ff_hot, 125 C), controller_act_rising (act_n taken on
+the rising edge) by logic_bench (481 checks), sense_slip (the sense
+amplifier's output inverter at L = 1.5 um) by model_read_access (5.129 ns
+at ss_cold, against 3.522 ns without it), latch_asymmetric (the latch
+drawn side by side with the cross-overs on different layers) by
+latch_offset (-15.97 to -34.86 mV over the five corners), and
+layout_bitlines_crossed by LVS of the drawn column.
 
 The ngspice time of each bench in the same sign-off run, with seven runs
 side by side on eight cores, is given in the following table, as
 benches/bench_times.tcl printed it at the end of `make test` (the flow and
-logic benches give their own wall time). The two access runs at ss, 1.5 V
-left no record, since they were stopped at the bench's limit.
+logic benches give their own wall time).
 
 | bench | runs | sessions | minutes in all |
 |---|---|---|---|
-| pattern | 9 | 9 | 101.5 |
-| column | 95 | 95 | 83.3 |
-| model | 5 | 29 | 75.7 |
-| access | 9 | 7 | 75.0 |
+| column | 95 | 95 | 176.1 |
+| pattern | 9 | 9 | 89.7 |
+| access | 9 | 9 | 83.1 |
+| model | 5 | 29 | 52.0 |
 | snm | 310 | 620 | 16.3 |
-| power | 1 | 1 | 6.1 |
-| standby | 1 | 1 | 3.6 |
+| power | 1 | 1 | 3.9 |
+| standby | 1 | 1 | 2.4 |
 | flow | 1 | 1 | 1.9 |
-| latch_offset | 5 | 5 | 1.1 |
+| latch_offset | 5 | 5 | 1.2 |
 | write | 10 | 10 | 0.1 |
 | logic | 1 | 1 | 0.0 |
-| total | | | 364.8 |
+| total | | | 426.8 |
 
-That CI run took 83 minutes of wall time on this machine (eight cores
-of an AMD EPYC at 2.45 GHz, 24 GiB), of which the two stuck access runs
-held about 30 minutes at the end of the sign-off rows, and `make test`
-exited 2 on those two rows. It is no measure of the CI time of
-f9d87e8, which was not run in full. The model bench now runs its block
-decks at the corner's own grid point where it sits on one (-63 % of its
-ngspice time at ss_cold, alone), and the pattern deck takes its clock
-into the bridge as a digital source with trap integration (-35 to -37 %,
-three runs side by side); doc/notes/step_settings.md holds each
-comparison figure by figure. With seven runs side by side those cuts
-showed as less (model 75.7 against 118.9 minutes, pattern 101.5 against
-115.9), and the column bench's 95 runs took 83.3 minutes against 54.4 in
-the run of 274fed1. No run was made on two cores. Trap at 40 ps on the
-access deck missed its 10 ps reference by up to 10.7 ps at tt and was not
-taken. The CI time is not yet within its limit (signoff/pending,
-ci_wall_time).
+That CI run took 69 minutes of wall time on this machine (eight cores of
+an AMD EPYC at 2.45 GHz, 24 GiB), and `make test` exited 0 with SIGNOFF
+PASS on both configurations. The column bench is now the largest share:
+its run reads the far cell with the replica-timed sae and again at a
+100 mV split, 189 ns at a 20 ps step, about 110 s a run side by side. A
+40 ps step moved the small-split landing past its 10 mV bound and was not
+taken (doc/notes/step_settings.md). The model bench fell from 75.7 to
+52.0 minutes and the pattern bench from 101.5 to 89.7 with the 100 MHz
+clock. No run was made on two cores. The CI time is not within its
+limits, 40 minutes on 8 cores, 100 on 2 and 240 ngspice minutes
+(signoff/pending, ci_wall_time).
 
 ## 3 Blocks
 
@@ -200,10 +194,9 @@ Column 15 is drawn by layout/holsram16_column.tcl and
 layout/holsram16_periph.tcl, short Magic scripts on the kit's device
 generators (`make layout` writes build/layout/holsram16_column.gds). Its
 floorplan is given in layout/FLOORPLAN.md, and its layout is shown below
-(doc/column_layout.png, made by `make plots` from the GDS of commit
-7a6ed8c, precharge on the left, sense amplifier on the right; that
-drawing holds the earlier amplifier, and the picture has not been made
-again for the present one).
+(doc/column_layout.png, made by doc/plot_layout.py, the first step of
+`make plots`, from the GDS of commit 0f547a6; precharge on the left,
+sense amplifier and its local sae buffer on the right).
 
 ![drawn column](doc/column_layout.png)
 

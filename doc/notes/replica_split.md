@@ -92,17 +92,26 @@ landing at 94.8 to 107.7 mV (ss_cold), 92.6 to 110.2 mV (fs_cold) and
 
 ## 1.5 V points
 
-`make replica-1v5` runs 30 samples at tt and ss_cold, 1.5 V, 0 and 70 C
-(120 column runs, about 150 ngspice minutes).
+`make replica-1v5` runs 30 samples at tt and ss_cold, 1.5 V, 0 and 70 C,
+and the nominal sample at each, on the extracted column (124 column
+runs; commit dabe78f's tree, three at a time beside other work, 03:49 to
+05:00 UTC on 2026-12-27). The statistics are over the 30 samples (mV,
+ns):
 
-The 30-sample run has not been made yet. The nominal sample at the four
-points (`signoff sim -j 2 signoff/holsram16.toml column --corner
-tt,ss_cold --at vdd=1.5 --at temp=0,70 --samples 0 --schematic`, commit
-2fc76dd, 54.8 to 70.9 s of analysis a run) read right everywhere:
+| point | split_at_sae_mv mean | sigma | min | mean less 3 sigma | read errors | small-split errors, landing | t_clk_dout_ns max |
+|---|---|---|---|---|---|---|---|
+| tt, 0 C | 649 | 132 | 383 | 253 | 0 | 0, 97.5 to 104.5 | 3.340 |
+| tt, 70 C | 526 | 81 | 335 | 282 | 0 | 0, 97.7 to 104.3 | 3.115 |
+| ss_cold, 0 C | 629 | 134 | 361 | 227 | 0 | 24 samples, 0.0 to 105.2 | 4.328 |
+| ss_cold, 70 C | 497 | 80 | 309 | 256 | 0 | 8 samples, 0.4 to 104.7 | 3.979 |
 
-| point | split_at_sae_mv | split_300ps_mv | t_wl_sae_ns | t_clk_dout_ns | small_split_mv |
-|---|---|---|---|---|---|
-| tt, 0 C | 1301 | 447 | 0.481 | 2.503 | 97.9 |
-| tt, 70 C | 1022 | 463 | 0.443 | 2.349 | 101.3 |
-| ss_cold, 0 C | 1269 | 239 | 0.615 | 3.149 | 98.1 |
-| ss_cold, 70 C | 955 | 271 | 0.562 | 2.926 | 101.8 |
+The replica-timed split holds at least 100 mV at 3 sigma at all four
+points, and every replica-timed read was right. At ss, 1.5 V the
+small-split aim missed: in every sample with a small-split error the
+split at sae was under 1 mV (at 0 C the nominal sample too, 0.1 mV), so
+sae fired before the far cell's split had formed, and the amplifier was
+given no split to read. The aim takes its delay from the aim edge to sae
+from read 12 and corrects it once from read 14; at ss, 1.5 V that
+estimate does not hold. This was not looked into further; the 1.5 V
+points lie outside the specified supply range, and the make target's row
+sense_100mv is not a sign-off row there.
