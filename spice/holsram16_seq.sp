@@ -22,8 +22,8 @@
 * dummy decode path: ACT through a copy of the address buffer (buf_2) and
 * of a predecoder's row-3 gate, ACT & CLK & not-sae. ACT rises after CLK,
 * so it sets the rise; CLK's fall ends the row one gate later, where
-* ACT's own fall comes through the controller's falling-edge flip-flop and
-* its gate, about 1.5 ns later at ss, 1.5 V (doc/notes/write_row_close.md);
+* ACT's own fall comes later, through the controller's falling-edge
+* flip-flop and its gate (doc/notes/write_row_close.md);
 * EN, at the top of the stack, takes not-sae, so that sae ends a read.
 Xact    ACT    VSS VSS VDD VDD act_i    sky130_fd_sc_hd__buf_2
 Xsaeb   SAE    VSS VSS VDD VDD sae_b    sky130_fd_sc_hd__inv_1
