@@ -135,8 +135,9 @@ The second reading of the plan found the cases in the following table.
 3 Found during design
 =====================
 
-The case in the following table was found while the cell was sized, and is
-kept with the review because it changes the reasons of the corner set.
+The cases in the following table were found while the cell was sized (D1,
+kept with the review because it changes the reasons of the corner set)
+and in a check of the model (D2).
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +159,12 @@ kept with the review because it changes the reasons of the corner set.
        project adds the read mismatch run at fs_cold as a row of its own.
      - snm and write benches at ten points; read_mismatch_fs (column bench,
        30 samples at fs_cold).
+   * - D2
+     - Model under UNIT_DELAY=#1: a read with a 0.5 ns high phase returned
+       the stored word, since ACT rose after the falling edge.
+     - low
+     - A falling edge before ACT's rise is compared with high_min too.
+     - tests/test_macro_model.tcl, unit_* cases.
 
 4 Review of the first landing
 =============================

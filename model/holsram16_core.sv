@@ -234,6 +234,13 @@ module holsram16_core #(
       row     = A;
       writing = WR;
       bad     = ACT === 1'bx || low < delay(LOW_MIN) || !in_grid(vdd, temp);
+      // The kit's flip-flops compiled with a unit delay put ACT 1 ns after
+      // the rising edge, so a high phase under 1 ns has ended before ACT
+      // rises; its falling edge is judged here, the later ones below.
+      if (fell > rose && fell - rose < delay(HIGH_MIN)) begin
+        bad = 1'b1;
+        if (writing === 1'b0) DOUT = 16'hxxxx;
+      end
       accesses++;
       fork
         take_inputs(accesses);

@@ -4,6 +4,12 @@
 # Cases run on tests/cases/macro_model_known.tab. At tt 1.62 V -40 C a read
 # needs a high phase of 2.50 ns and a low phase before it of 1.50 ns, and a
 # write the same high phase.
+#
+# The tt and ss images compile the kit's cells without delay, so ACT rises
+# at the clock edge. The tt_unit image compiles them as the datasheet's
+# model section gives (UNIT_DELAY=#1): the controller's flip-flops then put
+# ACT 1 ns after the rising edge, and a high phase under 1 ns ends before
+# ACT rises.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -12,14 +18,14 @@ set work build/tests/macro_model
 file mkdir $work
 
 # images
-foreach process {tt ss} {
+foreach {image process unit_delay} {tt tt {} ss ss {} tt_unit tt #1} {
     if {[catch {
-        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s macro_model_tb \
-            -Pmacro_model_tb.PROCESS="$process" -o $work/$process.vvp \
+        exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=$unit_delay -s macro_model_tb \
+            -Pmacro_model_tb.PROCESS="$process" -o $work/$image.vvp \
             tests/cases/macro_model_tb.sv {*}[glob model/*.sv] rtl/holsram16_ctrl.sv \
             $kit/primitives.v $kit/sky130_fd_sc_hd.v 2>@1
     } message]} {
-        puts "FAIL macro_model_build_$process: $message"
+        puts "FAIL macro_model_build_$image: $message"
         exit 0
     }
 }
@@ -60,6 +66,16 @@ set cases {
     low_centre_short   tt {+vdd=1.80 +temp=42.5 +low=1.40}    xxxx
     low_centre_long    tt {+vdd=1.80 +temp=42.5 +low=1.45}    3c5a
     unwritten          tt {+unwritten}                        xxxx
+    unit_access_grid   tt_unit {}                             {3c5a 2.200}
+    unit_high_read_under_act  tt_unit {+high=0.5}             xxxx
+    unit_high_read_before_act tt_unit {+high=0.9}             xxxx
+    unit_high_read_short      tt_unit {+high=2.45}            xxxx
+    unit_high_read_long       tt_unit {+high=2.55}            {3c5a 2.200}
+    unit_high_write_under_act tt_unit {+write_high=0.5}       xxxx
+    unit_high_write_long      tt_unit {+write_high=2.55}      3c5a
+    unit_low_read_short       tt_unit {+low=1.45}             xxxx
+    unit_supply_low           tt_unit {+vdd=1.61}             xxxx
+    unit_unwritten            tt_unit {+unwritten}            xxxx
     table_missing      tt {+holsram16_table=tests/cases/macro_model_absent.tab}    error
     table_garbled      tt {+holsram16_table=tests/cases/macro_model_garbled.tab}   error
     table_short_row    tt {+holsram16_table=tests/cases/macro_model_short_row.tab} error
