@@ -41,3 +41,7 @@ unit delay ACT rises at the edge, and the new comparison never applies.
   model_access_ns and model_read_errors before and after the fix.
 - The logic bench's sequence (benches/logic_tb.sv, no delay): 2732
   checks, 0 failures.
+- `.ci/run` on a clean clone of b13a6f5 with an empty HOME: exit 0 in
+  53 minutes; 92 unit tests passed; SIGNOFF PASS on holsram16 (36 of 36
+  rows, 4 of 4 faults) and holsram16_column; model_access 5.579 % and
+  model_read_access 3.522 ns, the figures of the run of 0f547a6.
