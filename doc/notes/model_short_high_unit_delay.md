@@ -45,3 +45,16 @@ unit delay ACT rises at the edge, and the new comparison never applies.
   53 minutes; 92 unit tests passed; SIGNOFF PASS on holsram16 (36 of 36
   rows, 4 of 4 faults) and holsram16_column; model_access 5.579 % and
   model_read_access 3.522 ns, the figures of the run of 0f547a6.
+
+## Not mended: the access after such a phase
+
+Under the same compile, a high phase under 1 ns also leaves ACT high over
+the next rising edge: act_n missed act_p at the short falling edge, so an
+access that the controller takes at the next edge toggles act_p back and
+never raises ACT. A probe outside the tests (tt, 1.8 V, 27 C, committed
+table) wrote 1111 to word 3, read word 5 with a 0.5 ns high phase, wrote
+2222 to word 3 at the next edge with a 5 ns high phase, and read word 3
+later: dout 1111, the write dropped. The same probe without delay wrote
+2222. What the transistors do after such a phase was not simulated here.
+The model's comparisons do not see the dropped access, so it stays as an
+open item (signoff/pending model_after_short_high).
